@@ -31,10 +31,19 @@ def tran_plot():
     return gmid.read_single_plot(CASES / "gmid_tran_synthetic.txt")
 
 
+# The cases are compared as numbers, because numpy's exp and log may differ in
+# the last digit from one processor to another.
+CASE_RTOL = 1e-12
+
+
 def test_cases_match_their_generator(tmp_path):
     cases.write_all(tmp_path)
     for name in ("gmid_dc_synthetic.txt", "gmid_tran_synthetic.txt"):
-        assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
+        fresh = gmid.read_single_plot(tmp_path / name)
+        committed = gmid.read_single_plot(CASES / name)
+        assert (fresh.title, fresh.plotname, fresh.names) == (committed.title, committed.plotname, committed.names), name
+        assert np.shape(fresh.data) == np.shape(committed.data), name
+        np.testing.assert_allclose(fresh.data, committed.data, rtol=CASE_RTOL, atol=0, err_msg=name)
 
 
 # Raw file reader

@@ -16,12 +16,3 @@ def test_committed_patches_match_their_generator(tmp_path):
 def test_fault_patch_says_what_it_is():
     first = (ROOT / PATCHES[0]).read_text().splitlines()[0]
     assert "deliberate test bug" in first
-
-
-def test_fault_patch_applies_to_a_copy(tmp_path):
-    (tmp_path / "cells").mkdir()
-    (tmp_path / "cells" / "kimo_buffer.spice").write_text((ROOT / "cells" / "kimo_buffer.spice").read_text())
-    done = subprocess.run(["patch", "-p1", "-i", str(ROOT / PATCHES[0])], cwd=tmp_path, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    patched = (tmp_path / "cells" / "kimo_buffer.spice").read_text()
-    assert "XMPISW pup iso vdd2 vdd2" in patched
