@@ -15,8 +15,8 @@ XMP2 g1 inn csp vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 nf=1 ad=8.7 as=8.7 pd
 XMPT1 csp vbp vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 2 uA, twice the vbp reference
 
 * top summing mirror
-XMP5 f1 x1 vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 128 um2 for offset, gm/ID under the L=8 table's 5
-XMP6 f2 x1 vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 128 um2 for offset, gm/ID under the L=8 table's 5
+XMP5 f1 x1 vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=6 l=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 60 um2, short enough to move the x1 doublet past the crossover, long enough for offset
+XMP6 f2 x1 vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=6 l=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ as XMP5
 XMP7 x1 vbpc f1 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cascode, gm/ID 15
 XMP8 pup vbpc f2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cascode, gm/ID 15
 
@@ -52,7 +52,7 @@ XCC2 g2 out sky130_fd_pr__cap_mim_m3_1 w=12 l=12   $ 0.3 pF, so MN6 alone carrie
 
 * rising-edge boost: MNT1A adds to MNT1 once MPD1 passes three times its rest current
 * MPC copies one finger of MPD1, so the copy tracks it over corners.
-XMPL xr vbp vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 3 uA copy limit bounds the boost
+XMPL xr vbp vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=9 l=4 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58   $ 2.25 uA copy limit, 15 uA of boost, rising overshoot under 1 %
 XMPC na pup xr vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ one MPD1 finger, 0.25 uA at rest
 XMNTH na vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.8 uA threshold, three rest copies
 XMNAD na na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ takes the excess
@@ -61,14 +61,25 @@ XMNT1A csn na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 nf=10 ad=0.725 as=0.8
 * top fold sources follow the boost, so its common-mode part cannot latch the stage
 XMNT1B pc na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 nf=10 ad=0.725 as=0.87 pd=7.9 ps=9.48   $ equal to MNT1A
 XMPCD pc pc vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16   $ gm/ID 10 at the limit
-XMPF1 f1 pc vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ half of MNT1B
+XMPF1 m1 pc vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ half of MNT1B
 XMPF2 f2 pc vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ half of MNT1B
 
-* falling-edge boost: MPT1A adds to MPT1 once MND1 passes three times its rest current
+* On a rising edge MN2 is off, so f1 cannot take MPF1's share. MPF1C, gated
+* like the mirror, chokes that share as soon as x1 rises, which keeps x1 and
+* the top mirror in range instead of letting them run to VDD2.
+XMPF1C f1 x1 m1 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ weak inversion at 7.5 uA, cuts within 0.3 V of x1's rest
+
+* bottom fold clamps
+* On a falling edge the boosted PMOS pair drives g2 up to MP1's drain; the
+* diodes stop it near one threshold, so MN8 takes pdn back within 30 ns.
+XMGC1 g1 g1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ off at 0.4 V rest, matches XMGC2
+XMGC2 g2 g2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ about 1 V at 12 uA
+
+* falling-edge boost: MPT1A adds to MPT1 once MND1 passes twice its rest current
 * MNC copies one finger of MND1.
-XMNL yf vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 3 uA copy limit bounds the boost
+XMNL yf vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2 uA copy limit, 15 uA of boost
 XMNC pa pdn yf vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ one MND1 finger, 0.25 uA at rest
-XMPTH pa vbp vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=3 l=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 0.75 uA threshold, three rest copies
+XMPTH pa vbp vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 0.5 uA threshold, two rest copies, fast onset
 XMPAD pa pa vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ takes the excess
 XMPT1A csp pa vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48   $ times 10, 25 uA at the limit
 
@@ -79,10 +90,4 @@ XMNG1 g1 nc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 nf=1 ad=0.145 as=0.14
 XMNG2 g2 nc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ half of MPT1B
 
 * wire loads
-Cwire_pup pup vss 20f
-Cwire_pdn pdn vss 20f
-Cwire_f2 f2 vss 10f
-Cwire_g2 g2 vss 10f
-Cwire_out out vss 30f
-Cwire_inn inn vss 10f
 .ends kimo_buffer
