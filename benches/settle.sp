@@ -63,7 +63,7 @@ let settle_us = max(max(settle_code_rise_us, settle_code_fall_us), max(settle_re
 print settle_code_rise_us settle_code_fall_us settle_release_rise_us settle_release_fall_us
 print settle_us
 
-* slew of the near end, 20 to 80 percent, and its overshoot
+* slew of the near end, 20 to 80 percent
 meas tran t20_rise when v(out)=$&level20 rise=1 from=1u
 meas tran t80_rise when v(out)=$&level80 rise=1 from=1u
 meas tran t80_fall when v(out)=$&level80 fall=1 from=6u
@@ -71,10 +71,21 @@ meas tran t20_fall when v(out)=$&level20 fall=1 from=6u
 let slew_rise_vus = 0.6 * step / (t80_rise - t20_rise) * 1e-6
 let slew_fall_vus = 0.6 * step / (t20_fall - t80_fall) * 1e-6
 print slew_rise_vus slew_fall_vus
-meas tran near_max max v(out) from=1u to=5.95u
-meas tran near_min min v(out) from=6u to=10.95u
-let overshoot_rise_pct = 100 * (near_max - final_high) / step
-let overshoot_fall_pct = 100 * (final_low - near_min) / step
-print overshoot_rise_pct overshoot_fall_pct
+
+* overshoot past the final level, near and far end, worse of the code
+* edge and the release edge in each direction, in percent of the step
+meas tran near_max_a max v(out) from=1u to=5.95u
+meas tran near_min_b min v(out) from=6u to=10.95u
+meas tran near_max_c max v(out) from=12.4u to=16.95u
+meas tran near_min_d min v(out) from=18.4u to=22.95u
+meas tran far_max_a max v(far) from=1u to=5.95u
+meas tran far_min_b min v(far) from=6u to=10.95u
+meas tran far_max_c max v(far) from=12.4u to=16.95u
+meas tran far_min_d min v(far) from=18.4u to=22.95u
+let overshoot_near_rise_pct = 100 * max(near_max_a - final_high, near_max_c - final_high2) / step
+let overshoot_near_fall_pct = 100 * max(final_low - near_min_b, final_low2 - near_min_d) / step
+let overshoot_far_rise_pct = 100 * max(far_max_a - final_high, far_max_c - final_high2) / step
+let overshoot_far_fall_pct = 100 * max(final_low - far_min_b, final_low2 - far_min_d) / step
+print overshoot_near_rise_pct overshoot_near_fall_pct overshoot_far_rise_pct overshoot_far_fall_pct
 .endc
 .end

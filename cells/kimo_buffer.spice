@@ -1,6 +1,6 @@
 * kimo_buffer: rail-to-rail class-AB column buffer with embedded isolation switches
 * Sizes come from build/gmid tables (tools/gmid.py), tt, VDS = VDD2/2.
-* Cwire_* are estimated routing loads of the first floorplan.
+* Drawn by layout/kimo_buffer.py; the benches simulate its extracted netlist.
 
 .subckt kimo_buffer inp inn out iso iso_b vbn vbnc vbp vbpc vabn vabp vdd2 vss
 
@@ -88,6 +88,4 @@ XMPT1B nc pa vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=10 ad=1.45 as=1.
 XMNCD nc nc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16   $ gm/ID 10 at the limit
 XMNG1 g1 nc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ half of MPT1B
 XMNG2 g2 nc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ half of MPT1B
-
-* wire loads
 .ends kimo_buffer

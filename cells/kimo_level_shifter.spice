@@ -1,6 +1,6 @@
 * kimo_level_shifter: 1.8 V to VDD2 level shifter with set and reset
 
-.subckt kimo_level_shifter in out out_b set reset vdd vdd2 vss
+.subckt kimo_level_shifter in out out_b set reset up down vdd vdd2 vss
 
 * input inverter, VDD domain
 XMNI in_b in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1  $ long for leakage
@@ -23,6 +23,16 @@ XMNO out lat_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd
 XMPO out lat_b vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1  $ balances XMNO
 XMNOB out_b lat vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1  $ as XMNO
 XMPOB out_b lat vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1  $ as XMPO
+
+* power-up preset
+* Below about 1.1 V of VDD2 at -30 C no transistor here conducts, so the sensor
+* cannot hold the latch yet. Tying up to VDD2 and down to ground makes lat and
+* out follow the VDD2 ramp through these capacitors; the iso shifter wakes
+* with out high and the cs shifter, tied the other way, with out low.
+XCP1 up lat sky130_fd_pr__cap_mim_m3_1 w=3 l=3   $ about 20 fF, 4x the latch node
+XCP2 down lat_b sky130_fd_pr__cap_mim_m3_1 w=3 l=3   $ as XCP1
+XCP3 up out sky130_fd_pr__cap_mim_m3_1 w=5 l=5   $ about 55 fF, keeps out above VDD2/2 against its load
+XCP4 down out_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5   $ as XCP3
 
 * wire loads, our routing estimate
 Cwire_in_b in_b vss 1f

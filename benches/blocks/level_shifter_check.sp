@@ -17,7 +17,7 @@ Vsource source 0 pulse(0 {vdd_v} 200n 0.2n 0.2n 400n 2u)
 Rsource source in 2k
 
 * dut, set and reset unused as in a code bit
-Xdut in out out_b vss vss vdd vdd2 0 kimo_level_shifter
+Xdut in out out_b vss vss vss vss vdd vdd2 0 kimo_level_shifter
 Vvss vss 0 0
 
 * load: 256 switch gates and routing

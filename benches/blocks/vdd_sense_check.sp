@@ -25,14 +25,16 @@ Vsense_ramp vdd2_ramp vdd2_sense_ramp 0
 Xsense_ramp vdd_ramp low_ramp vbp_ramp vdd2_sense_ramp 0 kimo_vdd_sense
 
 * iso and cs shifters as in the channel, iso input high, cs input low
+* Each output carries what it drives in kimo_channel: 15 fF of wire, the
+* switch gates in kimo_buffer and kimo_bias, and margin, 40 fF in all.
 Riso_ramp vdd_ramp in_iso_ramp 2k
-Xiso_ramp in_iso_ramp iso_ramp iso_b_ramp low_ramp 0 vdd_ramp vdd2_ramp 0 kimo_level_shifter
+Xiso_ramp in_iso_ramp iso_ramp iso_b_ramp low_ramp 0 vdd2_ramp 0 vdd_ramp vdd2_ramp 0 kimo_level_shifter
 Rcs_ramp 0 in_cs_ramp 2k
-Xcs_ramp in_cs_ramp cs_ramp cs_b_ramp 0 low_ramp vdd_ramp vdd2_ramp 0 kimo_level_shifter
-Ciso_ramp iso_ramp 0 0.1p
-Ciso_b_ramp iso_b_ramp 0 0.1p
-Ccs_ramp cs_ramp 0 0.1p
-Ccs_b_ramp cs_b_ramp 0 0.1p
+Xcs_ramp in_cs_ramp cs_ramp cs_b_ramp 0 low_ramp 0 vdd2_ramp vdd_ramp vdd2_ramp 0 kimo_level_shifter
+Ciso_ramp iso_ramp 0 40f
+Ciso_b_ramp iso_b_ramp 0 40f
+Ccs_ramp cs_ramp 0 40f
+Ccs_b_ramp cs_b_ramp 0 40f
 
 * trip points, VDD up and down over 50 us each
 Vvdd2_slow vdd2_slow 0 {vdd2_v}
@@ -47,9 +49,9 @@ Vvdd_held vdd_held 0 0
 Xreference_held vbp_held vdd2_held reference
 Xsense_held vdd_held low_held vbp_held vdd2_held 0 kimo_vdd_sense
 Riso_held 0 in_iso_held 2k
-Xiso_held in_iso_held iso_held iso_b_held low_held 0 vdd_held vdd2_held 0 kimo_level_shifter
+Xiso_held in_iso_held iso_held iso_b_held low_held 0 vdd2_held 0 vdd_held vdd2_held 0 kimo_level_shifter
 Rcs_held 0 in_cs_held 2k
-Xcs_held in_cs_held cs_held cs_b_held 0 low_held vdd_held vdd2_held 0 kimo_level_shifter
+Xcs_held in_cs_held cs_held cs_b_held 0 low_held 0 vdd2_held vdd_held vdd2_held 0 kimo_level_shifter
 Ciso_held iso_held 0 0.1p
 Ciso_b_held iso_b_held 0 0.1p
 Ccs_held cs_held 0 0.1p
