@@ -3,6 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/kimo.toml
+BUFFER_CONFIG = signoff/kimo_buffer.toml
 CORNERS = tt ss ff
 RTL_BUILD = build/rtl
 IVERILOG_FLAGS = -g2012 -Wall -Wno-timescale
@@ -13,7 +14,7 @@ SEQUENCER_COSIM_SOURCES = benches/cosim/kimo_sequencer_cosim.sv rtl/kimo_sequenc
 
 all: build
 
-build: tables sequencer
+build: tables sequencer layout
 
 # sizing tables
 tables: $(foreach corner,$(CORNERS),build/gmid/nfet_g5v0d10v5_$(corner).csv)
@@ -46,6 +47,7 @@ pytest: build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	$(SIGNOFF) run $(BUFFER_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 check: pytest signoff
@@ -58,6 +60,11 @@ line: build
 blocks:
 	$(PYTHON) tools/blocks.py
 
+# each block's shortest bench at the crossings, two runs at a time (outside CI)
+.PHONY: crossings
+crossings: sequencer
+	$(PYTHON) tools/crossings.py -j 2
+
 clean:
 	rm -rf build
 
@@ -68,3 +75,12 @@ study-paper-gating: build
 	mkdir -p build/study/paper_gating/build && cp -r build/rtl build/study/paper_gating/build/
 	cd build/study/paper_gating && patch -p1 < doc/studies/paper_gating.patch
 	cd build/study/paper_gating && $(SIGNOFF) sim $(CONFIG) settle --corner ss_cold
+
+# buffer layout (gdstk), always redrawn since it takes a second, and its picture
+.PHONY: layout
+layout:
+	mkdir -p build/gds
+	$(PYTHON) layout/kimo_buffer.py build/gds/kimo_buffer.gds
+
+doc/layout.png: layout layout/plot_layout.py
+	klayout -zz -r layout/plot_layout.py -rd gds=build/gds/kimo_buffer.gds -rd png=$@

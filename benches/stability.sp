@@ -1,6 +1,10 @@
 kimo stability: loop gain of the buffer, broken at inn
 
+* The bias block and the share switch are included here, so that the drawn
+* buffer's own configuration can list it alone.
 .include lib/panel.sp
+.include ../cells/kimo_bias.spice
+.include ../cells/kimo_share.spice
 .param vdd=5 code=128 lumped=0
 Vdd2 vdd2 0 {vdd}
 Vin inp 0 {0.2 + code * (vdd - 0.4) / 255}
@@ -26,6 +30,14 @@ Rline out line {1e-3 + lumped * 1e12}
 xline line far panel_line
 Clumped out 0 {lumped * 10p + 1f}
 
+* Start from the follower's own state, the output at the input and the driver
+* gates near their rest. From zero, ngspice's gmin and source stepping find no
+* operating point for some extracted netlists, and its transient fallback can't
+* settle through the loop break.
+.nodeset v(out)={0.2 + code * (vdd - 0.4) / 255} v(inn)={0.2 + code * (vdd - 0.4) / 255}
+.nodeset v(xbuffer.pup)={vdd - 1.05} v(xbuffer.pdn)=0.85
+.option itl1=1000
+
 .ac dec 50 1k 1g
 .control
 run
@@ -34,7 +46,6 @@ let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
 meas ac crossing_hz when loop_db=0 fall=1
 meas ac loop_phase find loop_deg at=crossing_hz
-meas ac dc_gain_db find loop_db at=1e3
 let phase_margin_deg = 180 + loop_phase
 print phase_margin_deg
 .endc

@@ -26,6 +26,12 @@ XMN6 g2 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 nf=1 ad=1.16 as=1.16 p
 XMN7 y1 vbnc g1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cascode, gm/ID 14
 XMN8 pdn vbnc g2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cascode, gm/ID 14
 
+* bottom fold clamps
+* On a falling edge the boosted PMOS pair drives g2 up to MP1's drain; the
+* diodes stop it near one threshold, so MN8 takes pdn back within 30 ns.
+XMGC1 g1 g1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ off at 0.4 V rest, matches XMGC2
+XMGC2 g2 g2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ about 1 V at 12 uA
+
 * floating current source
 XMP9 y1 vabp x1 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ replica of MP10
 XMN9 x1 vabn y1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ replica of MN10
@@ -68,12 +74,6 @@ XMPF2 f2 pc vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 
 * like the mirror, chokes that share as soon as x1 rises, which keeps x1 and
 * the top mirror in range instead of letting them run to VDD2.
 XMPF1C f1 x1 m1 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ weak inversion at 7.5 uA, cuts within 0.3 V of x1's rest
-
-* bottom fold clamps
-* On a falling edge the boosted PMOS pair drives g2 up to MP1's drain; the
-* diodes stop it near one threshold, so MN8 takes pdn back within 30 ns.
-XMGC1 g1 g1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ off at 0.4 V rest, matches XMGC2
-XMGC2 g2 g2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ about 1 V at 12 uA
 
 * falling-edge boost: MPT1A adds to MPT1 once MND1 passes twice its rest current
 * MNC copies one finger of MND1.
