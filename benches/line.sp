@@ -2,14 +2,25 @@ kimo line: isolate, share, release and drive alternating full-scale codes
 
 .include ../cells/kimo_channel.spice
 .include lib/panel.sp
-.include lib/supplies.sp
 .include lib/sequencer.sp
 .param vdd=5 vdd_logic=1.8
+
+* supplies, references and bias current from zero
+* The run starts with every supply at 0 V, where the operating point is
+* trivial, and ramps them over the first microsecond, as at power-up. An
+* operating point at full supply has every latch and the class-AB loop to
+* place at once, and ngspice then settles it only by its transient fallback.
+* The first line is not measured.
+Vdd2 vdd2 0 pwl(0 0 1u {vdd})
+Vdd vdd 0 pwl(0 0 1u {vdd_logic})
+Vrefh vrefh 0 pwl(0 0 1u {vdd - 0.2})
+Vrefl vrefl 0 pwl(0 0 1u 0.2)
+Bibias ibias 0 I = 1u * min(1, max(v(ibias), 0) / 0.3)
 
 * timing controller: a 5 us line, code and iso up at 0, cs from 0.2 to
 * 1.2 us, release at 1.4 us; codes 255, 0, 255, 0, 255
 Vclk clk 0 pulse(0 {vdd_logic} 50n 0.2n 0.2n 49.8n 100n)
-Vrst rst_n 0 pwl(0 0 20n 0 20.2n {vdd_logic})
+Vrst rst_n 0 pwl(0 0 1u 0 1.0002u {vdd_logic})
 Vtest test 0 0
 Vcode kcode 0 pwl(0 1 5u 1 5.0002u 0 10u 0 10.0002u 1 15u 1 15.0002u 0 20u 0 20.0002u 1)
 Viso_in iso_in 0 pulse(0 {vdd_logic} 0 0.2n 0.2n 1.4u 5u)
@@ -37,9 +48,11 @@ Snbr ndrv nbr 0 iso_in bench_switch
 .tran 10n 24.2u
 .control
 run
-let lsb = (v(vrefh)[0] - v(vrefl)[0]) / 255
-let level0 = v(vrefl)[0]
-let level255 = v(vrefh)[0]
+* references at the end of the run, after the supply ramp
+let last = length(v(vrefh)) - 1
+let level0 = v(vrefl)[last]
+let level255 = v(vrefh)[last]
+let lsb = (level255 - level0) / 255
 let error_lsb = 0
 let release_worst = 0
 let line = 1

@@ -70,18 +70,99 @@ device is still subthreshold, and the iso and cs shifters read unsafe for
 14 fF MIM capacitor from VDD2 to the detector node now carries it up with the
 ramp; DC still sets its state. The startup bench then gives unsafe_ns = 0.
 
-Overshoot to the rail (open)
-----------------------------
+The iso and cs shifters woke up unsafe at -30 C
+-----------------------------------------------
 
-A full-scale rising edge overshoots at the near end by 3.8 to 5.0 % of the step
-(settle bench, every corner), which at VDD2 - 0.2 V means that the near end
-touches VDD2. While the NMOS pair slews with its boosted tail, the top fold
-sources that follow the boost supply more than the non-slewing side needs, so
-the top summing mirror turns off. When the pair reverses near the target the
-mirror gate has to come down from VDD2 on a small current, and for about
-0.3 us nothing holds Pup up. Raising the boost threshold to three rest copies
-shortened settling but not the overshoot. The settle row is met, and the case
-stands in signoff/pending.
+At ss_cold the startup bench read 340 ns of unsafe time (CI run of the first
+landing): at -30 C the sensor and the shifters' output stages start to
+conduct only at about 1.08 V of VDD2, and from the bench's 1 V floor to that
+level iso read low at the buffer. Two attempts that helped the sensor were
+recorded in signoff/pending: a 60 fF ramp capacitor on its detector node gave
+157 ns, and stronger set devices 180 ns (benches/blocks/vdd_sense_check.sp). No
+transistor can act below its threshold, so the third attempt presets the
+state with capacitors instead. kimo_level_shifter has two new ports, up and
+down, with MIM capacitors from up to lat and out and from down to lat_b and
+out_b. The iso shifter ties up to VDD2 and down to ground, so lat and iso
+follow the VDD2 ramp from 0 V; the cs shifter is tied the other way. In the
+subthreshold region iso then sits at about 0.73 of VDD2 (scratch run of the
+startup deck at ss_cold), and the sensor and latch take over as before. The
+startup bench reads 0 ns at ss_cold (signoff sim, schematic with the buffer
+extracted), and 0 ns at ss_cold with VDD2 at 5.5 V, sf_cold and fs_cold in
+scratch runs. The code shifters tie both ports to ground.
+
+Overshoot to the rail
+---------------------
+
+A full-scale rising edge overshot at the near end by 3.8 to 5.0 % of the step
+(settle bench, CI run of the first landing), so that the near end touched
+VDD2, and about 0.6 us of every full-scale settle went into recovering. The
+waveforms of the settle bench at tt show the cause. On a rising edge MN2 is
+off, so f1 cannot take the share of the boost that MPF1 delivers to it; that
+current ran up MP7 into x1, and x1 and the top summing mirror went to VDD2
+from 1.3 to 1.9 us. When the NMOS pair reversed at the target the mirror had
+to come back from the rail on its 1 uA branch, so nothing held Pup up and the
+driver kept pushing. On a falling edge the boosted PMOS pair drove g2 up to
+MP1's drain, and MN8 stayed cut until g2 came back down.
+
+The repair keeps the summing stage in its range through the edge:
+
+- MPF1 now feeds f1 through MPF1C, whose gate is x1. As soon as x1 rises by a
+  few hundred millivolts MPF1C chokes the share that f1 cannot take. At the
+  balance point MPF1C is wide open, so the common-mode compensation that
+  stopped the boost latching the stage is unchanged.
+- Diodes XMGC1 and XMGC2 clamp g1 and g2 near one threshold, so MN8 takes pdn
+  back within about 30 ns of the reversal.
+- The summing mirror is 6/10 instead of 8/16 (see the phase-margin note below),
+  so x1 moves faster.
+- The boost limits were lowered to about 15 uA each (MPL W=9, MNL W=2), and the
+  falling boost's threshold to two rest copies, which it needs to start early
+  enough on a slow corner.
+
+In scratch runs of the buffer with bias, share switch and line (an edge deck
+with the tap driven through 40 kohm and 1 pF, not a committed bench), x1 now
+stays within 0.4 V of its rest on a rising edge, and 99.9 % settling of the
+code edges fell from 1.99 and 1.87 us to 1.31 and 1.01 us at tt. The rising
+overshoot is now 0.9 to 1.25 % at the near end and 0.4 to 0.7 % at the far end
+over the four corners, against 4.3 % before. The falling
+overshoot is still 1.9 to 3.2 % at the near end and 1.2 to 1.8 % at the far
+end, against the plan's 1 %; the settle bench's figures from the CI run are in
+the README. Four attempts at the falling edge are recorded here, all scratch
+runs of the same edge deck at tt and ss_cold:
+
+1. Bottom sources raised from 2 to 3 uA, so that the left branch never
+   starves: near-end falling overshoot 3.8 %, and the larger branch current
+   lowered the drivers' rest current, which cost 15 degrees of phase margin.
+   Dropped.
+2. A source follower from VDD2 holding x1 above 2.2 V on a falling edge:
+   2.4 % at tt, and 38 degrees of phase margin at ss_cold. Dropped.
+3. A larger bottom Miller capacitor (0.55 to 0.65 pF): 2.6 to 4.0 %, and the
+   rising edge slowed to 1.6 to 1.9 us because MN6 must carry that capacitor's
+   current.
+   Dropped.
+4. A lower falling-boost limit (MNL W=1.5 to 2.5): at W=2 with the threshold
+   at two rest copies, 1.7 % at tt and 2.4 % at ss_cold; at W=1.5 the boost
+   never started. W=2 was kept.
+
+The remaining overshoot is the loop's delay at the reversal while g2 comes
+down from its clamp, one threshold above ground. It stands in signoff/pending.
+
+Phase margin at code 255 and the summing mirror
+-----------------------------------------------
+
+The worst margin on the schematic was 50.7 degrees at ss_cold, code 255,
+with the line (stability bench, CI run of the first landing), and 47.3 degrees
+at the same corner with VDD2 at 5.5 V (scratch run of the stability deck).
+At code 255 only the NMOS pair works, and its signal reaches Pup through the
+top summing mirror, whose 256 um2 of gate on x1 with 2 uA made a doublet that
+we estimate near 6 MHz, four times the crossover. Raising the output stage current by a quarter
+gave 53 degrees for 6 uA more quiescent current, and a larger Miller
+capacitor gave 54 degrees for a slower edge. Shortening the mirror to 8/8 gave
+61 degrees at the worst crossing, but the offset sigma at code 0 rose from
+2.48 to 3.09 mV, over the 3 mV limit, because the shorter mirror's current
+mismatch grows with its gm/ID. Lowering the cascode gate vbpc to give the
+mirror more headroom lost up to 26 degrees at the hot corners. The mirror is now
+6/10: 57.5 degrees at the worst crossing on the schematic and 2.81 mV of offset
+sigma at code 0 (offset bench, tt, 30 samples, schematic).
 
 The string DAC settles slower than its budget
 ---------------------------------------------
