@@ -62,8 +62,20 @@ blocks:
 
 # each block's shortest bench at the crossings, two runs at a time (outside CI)
 .PHONY: crossings
-crossings: sequencer
+crossings: sequencer layout
 	$(PYTHON) tools/crossings.py -j 2
+
+# linearity bench against the full 256-point deck at tt, run side by side so
+# that both simulate the same cells (outside CI, about 20 minutes)
+LINEARITY_STUDY = benches/studies/linearity.toml
+LINEARITY_AGREEMENT ?= build/linearity/agreement
+.PHONY: linearity-agreement
+linearity-agreement: layout
+	rm -rf $(LINEARITY_AGREEMENT) && mkdir -p $(LINEARITY_AGREEMENT)
+	$(SIGNOFF) sim $(LINEARITY_STUDY) linearity_full --corner tt --out $(LINEARITY_AGREEMENT)/full -j 1 > $(LINEARITY_AGREEMENT)/full.log 2>&1 & \
+	$(SIGNOFF) sim $(LINEARITY_STUDY) linearity --corner tt --out $(LINEARITY_AGREEMENT)/fast -j 1 > $(LINEARITY_AGREEMENT)/fast.log 2>&1; \
+	wait; cat $(LINEARITY_AGREEMENT)/fast.log $(LINEARITY_AGREEMENT)/full.log
+	$(PYTHON) tools/linearity_agreement.py $(LINEARITY_AGREEMENT)/fast/spec/linearity/tt $(LINEARITY_AGREEMENT)/full/spec/linearity_full/tt
 
 clean:
 	rm -rf build

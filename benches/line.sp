@@ -19,7 +19,8 @@ Bibias ibias 0 I = 1u * min(1, max(v(ibias), 0) / 0.3)
 
 * timing controller: a 5 us line, code and iso up at 0, cs from 0.2 to
 * 1.2 us, release at 1.4 us; codes 255, 0, 255, 0, 255
-Vclk clk 0 pulse(0 {vdd_logic} 50n 0.2n 0.2n 49.8n 100n)
+* The test clock only runs in test mode, so it is held low here.
+Vclk clk 0 0
 Vrst rst_n 0 pwl(0 0 1u 0 1.0002u {vdd_logic})
 Vtest test 0 0
 Vcode kcode 0 pwl(0 1 5u 1 5.0002u 0 10u 0 10.0002u 1 15u 1 15.0002u 0 20u 0 20.0002u 1)
