@@ -162,7 +162,7 @@ The target runs ``tools/crossings.py``, which calls ``signoff sim
 benches/crossings/crossings.toml BENCH --corner CROSSING -j 1`` once for each
 bench and crossing, two calls at a time, so at most two cores and one ngspice
 thread each are busy. Each call writes its decks and logs under
-``build/work_cross/sim/``. The configuration lists the same cells, benches and
+``build/crossings/sim/``. The configuration lists the same cells, benches and
 SPICE options as the channel's own configuration and includes its locked
 limits, so the decks, the kit's model sections and the rows are the same as
 in CI. Only its corners are new. It lies outside ``signoff/``, so CI does not
@@ -175,7 +175,7 @@ power-up) and line (the line sequence). The four block check decks of
 ``benches/blocks`` (level shifter, VDD sensor, DAC and share switch) cannot
 go to signoff as they are, because each sets its own temperature, which
 overrides the corner's and voids the run. The script therefore writes copies
-into ``build/work_cross/blocks/`` without their own ``.lib``, ``.temp`` and
+into ``build/crossings/blocks/`` without their own ``.lib``, ``.temp`` and
 cell lines and with their supplies taken from ``vdd`` and ``vdd_logic``, and
 signoff runs those copies with the corner's models, passives and temperature.
 
@@ -190,8 +190,8 @@ step at the near and the far end, release to drive 0.2 us, DAC tap settling
 0.1 us to 0.1 LSB, tree on-resistance under 40 kOhm at code 128, share switch
 under 1 kOhm, and no unsafe time from the sensor deck. A phase margin under
 48 deg, within 3 deg of the limit, is flagged. It writes the figures to
-``build/work_cross/crossings.json`` and the tables below to
-``build/work_cross/crossings_tables.rst``. ``--corner`` and ``--bench`` rerun
+``build/crossings/crossings.json`` and the tables below to
+``build/crossings/crossings_tables.rst``. ``--corner`` and ``--bench`` rerun
 a part, and ``--tables`` writes the tables again from the saved figures.
 
 Supply extremes
@@ -218,9 +218,10 @@ commit 2b6c25b. The buffer core is simulated from its extracted layout
 the schematic with junction areas and estimated wire loads. The settle cases
 were run a second time with ``--bench settle`` after the first pass refused
 signoff's shortened output line for that bench; the figures are from the
-second pass, on the same design. The line bench was changed after this run
-to start from zero supplies; its figures here come from the deck before that
-change, which measures the same lines.
+second pass, on the same design. The line bench was then changed to start
+from zero supplies and to hold the test clock low in mission mode, and its
+cases were run again with ``--bench line`` on the design of the commit that
+adds this note; its figures and times are from that run.
 
 No limit of the specification is missed at any crossing. The worst figures
 are 1.77 us of settling (fs_hot, against 2.5 us), 53.6 deg of phase margin
@@ -289,8 +290,8 @@ Channel benches
      - 58.8 (code 128, lumped 0) met
      - 1.49 met
      - 0 met
-     - 0.0292 met
-     - 0.126 within target
+     - 0.0295 met
+     - 0.125 within target
    * - fs_hot
      - 1.77 met
      - 1.9 / 2.65 over target
@@ -307,7 +308,7 @@ Channel benches
      - 64.9 (code 128, lumped 0) met
      - 1.71 met
      - 0 met
-     - 0.0271 met
+     - 0.0275 met
      - 0.185 within target
    * - tt_passives_low
      - 1.44 met
@@ -343,7 +344,7 @@ Channel benches
      - 58.5 (code 128, lumped 0) met
      - 1.47 met
      - 0 met
-     - 0.0309 met
+     - 0.0312 met
      - 0.127 within target
    * - fs_hot_4v5
      - 1.73 met
@@ -771,7 +772,7 @@ into 0.55 pF is at most 6.9 ns (fs_hot_4v5). The share switch is at most
 Run time
 --------
 
-Wall time of each ``signoff sim`` call in seconds, one core each (the stability call holds its six cases). The first pass took 48 minutes on two cores; the runs add up to 92 minutes.
+Wall time of each ``signoff sim`` call in seconds, one core each (the stability call holds its six cases). The first pass took 48 minutes on two cores. The line cases, rerun after the change to that bench, took 7 minutes on four cores.
 
 .. list-table::
    :header-rows: 1
@@ -786,7 +787,7 @@ Wall time of each ``signoff sim`` call in seconds, one core each (the stability 
      - level_shifter_check
      - share_check
    * - ss_cold_5v5
-     - 273
+     - 154
      - 104
      - 101
      - 8
@@ -795,7 +796,7 @@ Wall time of each ``signoff sim`` call in seconds, one core each (the stability 
      - 1
      - 1
    * - ff_hot_4v5
-     - 237
+     - 130
      - 94
      - 65
      - 9
@@ -804,7 +805,7 @@ Wall time of each ``signoff sim`` call in seconds, one core each (the stability 
      - 1
      - 1
    * - sf_cold
-     - 256
+     - 137
      - 100
      - 101
      - 6
@@ -813,7 +814,7 @@ Wall time of each ``signoff sim`` call in seconds, one core each (the stability 
      - 1
      - 1
    * - sf_hot
-     - 243
+     - 131
      - 96
      - 83
      - 6
@@ -822,7 +823,7 @@ Wall time of each ``signoff sim`` call in seconds, one core each (the stability 
      - 1
      - 1
    * - fs_cold
-     - 304
+     - 138
      - 73
      - 61
      - 14
@@ -831,7 +832,7 @@ Wall time of each ``signoff sim`` call in seconds, one core each (the stability 
      - 1
      - 1
    * - fs_hot
-     - 260
+     - 120
      - 75
      - 42
      - 10
@@ -840,7 +841,7 @@ Wall time of each ``signoff sim`` call in seconds, one core each (the stability 
      - 1
      - 1
    * - tt_passives_high
-     - 307
+     - 134
      - 78
      - 70
      - 8
@@ -849,7 +850,7 @@ Wall time of each ``signoff sim`` call in seconds, one core each (the stability 
      - 1
      - 1
    * - tt_passives_low
-     - 250
+     - 121
      - 75
      - 62
      - 8
@@ -858,7 +859,7 @@ Wall time of each ``signoff sim`` call in seconds, one core each (the stability 
      - 1
      - 1
    * - sf_cold_4v5
-     - 250
+     - 134
      - 88
      - 70
      - 9
@@ -867,7 +868,7 @@ Wall time of each ``signoff sim`` call in seconds, one core each (the stability 
      - 1
      - 1
    * - sf_hot_4v5
-     - 227
+     - 122
      - 79
      - 74
      - 6
@@ -876,7 +877,7 @@ Wall time of each ``signoff sim`` call in seconds, one core each (the stability 
      - 1
      - 1
    * - fs_cold_4v5
-     - 236
+     - 129
      - 95
      - 111
      - 9
@@ -885,7 +886,7 @@ Wall time of each ``signoff sim`` call in seconds, one core each (the stability 
      - 1
      - 1
    * - fs_hot_4v5
-     - 201
+     - 116
      - 83
      - 65
      - 10

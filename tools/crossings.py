@@ -16,10 +16,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "benches/crossings/crossings.toml"
 LIMITS = "signoff/kimo.limits.toml"
-OUT = "build/work_cross"
+OUT = "build/crossings"
 BLOCK_SOURCES = "benches/blocks"
 # the configuration names these copies
-BLOCK_COPIES = "build/work_cross/blocks"
+BLOCK_COPIES = "build/crossings/blocks"
 
 CHANNEL_BENCHES = ["line", "startup", "settle", "stability"]
 BLOCK_BENCHES = ["rdac_check", "vdd_sense_check", "level_shifter_check", "share_check"]
