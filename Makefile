@@ -66,7 +66,7 @@ crossings: sequencer layout
 	$(PYTHON) tools/crossings.py -j 2
 
 # linearity bench against the full 256-point deck at tt, run side by side so
-# that both simulate the same cells (outside CI, about 20 minutes)
+# that both simulate the same cells (outside CI, about 40 minutes)
 LINEARITY_STUDY = benches/studies/linearity.toml
 LINEARITY_AGREEMENT ?= build/linearity/agreement
 .PHONY: linearity-agreement
@@ -76,6 +76,13 @@ linearity-agreement: layout
 	$(SIGNOFF) sim $(LINEARITY_STUDY) linearity --corner tt --out $(LINEARITY_AGREEMENT)/fast -j 1 > $(LINEARITY_AGREEMENT)/fast.log 2>&1; \
 	wait; cat $(LINEARITY_AGREEMENT)/fast.log $(LINEARITY_AGREEMENT)/full.log
 	$(PYTHON) tools/linearity_agreement.py $(LINEARITY_AGREEMENT)/fast/spec/linearity/tt $(LINEARITY_AGREEMENT)/full/spec/linearity_full/tt
+
+# linearity bench over 30 fixed-seed mismatch samples at tt (outside CI)
+LINEARITY_MISMATCH ?= build/linearity/mismatch
+.PHONY: linearity-mismatch
+linearity-mismatch: layout
+	$(SIGNOFF) sim $(LINEARITY_STUDY) linearity --corner tt --samples 30 --out $(LINEARITY_MISMATCH) -j 2
+	$(PYTHON) tools/linearity_mismatch.py $(LINEARITY_MISMATCH)/spec/linearity
 
 clean:
 	rm -rf build

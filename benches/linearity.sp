@@ -1,10 +1,18 @@
-kimo linearity: far-end voltage at every code, one operating point each
+kimo linearity: far-end voltage at every code, from the string's operating point and a buffer sweep through its taps
 
 .include ../cells/kimo_channel.spice
 .include lib/panel.sp
 .include lib/supplies.sp
 .include lib/code_inputs.sp
 .param vdd=5 vdd_logic=1.8
+
+* No DC current flows in the switch tree, so each tap equals its string node.
+* One operating point of the channel gives all 256 taps, and a second buffer,
+* with the line and the neighbour, is then swept through those voltages. This
+* takes under two minutes a corner, where 256 operating points of the whole
+* channel took 20 to 40.
+
+* channel at code 0, for its string
 Vk0 k0 0 0
 Vk1 k1 0 0
 Vk2 k2 0 0
@@ -15,38 +23,114 @@ Vk6 k6 0 0
 Vk7 k7 0 0
 Vkiso kiso 0 0
 Vkcs kcs 0 0
+xchannel code0 code1 code2 code3 code4 code5 code6 code7 iso cs channel_out channel_nbr vrefh vrefl ibias vdd vdd2 0 kimo_channel
+Rchannel_nbr nsrc channel_nbr 1k
 
-xchannel code0 code1 code2 code3 code4 code5 code6 code7 iso cs out nbr vrefh vrefl ibias vdd vdd2 0 kimo_channel
+* buffer at the tap voltages, line and neighbour
+Vtap tap_source 0 pwl(0 0 1 0)
+Rtap tap_source tap 40k  $ tree on-resistance
+Ibias_buffer ibias_buffer 0 1u
+Riso_h iso_h 0 2k
+Riso_hb vdd2 iso_hb 2k
+Rcs_h cs_h 0 2k
+Rcs_hb vdd2 cs_hb 2k
+xbias ibias_buffer iso_h iso_hb vbn vbnc vbpc vabn vabp vdd2 0 kimo_bias
+xbuffer tap out out iso_h iso_hb vbn vbnc ibias_buffer vbpc vabn vabp vdd2 0 kimo_buffer
+xshare out nbr cs_h cs_hb vdd2 0 kimo_share
 xline out far panel_line
 xneighbour nbr nfar panel_line
 Rneighbour nsrc nbr 1k
 Vneighbour nsrc 0 {vdd / 2}
 
 .control
+* vectors made before the first analysis stay readable after it
+let taps = vector(256)
+let steps = vector(512)
+
+* string node of each code
+* Code c sits in the low or high half of each segment by its bits, from bit 7
+* down, and the two middle nodes of a segment are its low_last and high_first.
+set tap_nodes = ( )
 let code = 0
 while code < 256
-  let bit0 = code - 2 * floor(code / 2)
-  let bit1 = floor(code / 2) - 2 * floor(code / 4)
-  let bit2 = floor(code / 4) - 2 * floor(code / 8)
-  let bit3 = floor(code / 8) - 2 * floor(code / 16)
-  let bit4 = floor(code / 16) - 2 * floor(code / 32)
-  let bit5 = floor(code / 32) - 2 * floor(code / 64)
-  let bit6 = floor(code / 64) - 2 * floor(code / 128)
-  let bit7 = floor(code / 128)
-  alter vk0 dc = $&bit0
-  alter vk1 dc = $&bit1
-  alter vk2 dc = $&bit2
-  alter vk3 dc = $&bit3
-  alter vk4 dc = $&bit4
-  alter vk5 dc = $&bit5
-  alter vk6 dc = $&bit6
-  alter vk7 dc = $&bit7
-  op
-  let vfar = v(far)
-  let vhigh = v(vrefh)
-  let vlow = v(vrefl)
-  echo "lincode $&code $&vfar $&vlow $&vhigh"
+  set node = vrefl
+  if code = 255
+    set node = vrefh
+  end
+  if code > 0
+    if code < 255
+      set node = xchannel.xdac.xstring
+      let base = 0
+      let half = 128
+      while half > 0
+        if code = base + half - 1
+          set node = {$node}.low_last
+          let half = 0
+        else
+          if code = base + half
+            set node = {$node}.high_first
+            let half = 0
+          else
+            if code < base + half
+              set node = {$node}.xlow
+            else
+              set node = {$node}.xhigh
+              let base = base + half
+            end
+            let half = half / 2
+          end
+        end
+      end
+    end
+  end
+  set tap_nodes = ( $tap_nodes $node )
   let code = code + 1
+end
+
+* string operating point
+* Saving only these nodes keeps each vector lookup short.
+save $tap_nodes tap far vrefl vrefh
+op
+let code = 0
+foreach node $tap_nodes
+  let taps[$&code] = v($node)
+  let code = code + 1
+end
+
+* buffer swept through the taps
+* A DC sweep of the buffer does not carry its solution from one point to the
+* next here: every point falls back to a gmin-stepped operating point of the
+* whole circuit, about 3 s with the channel in it. So the source ramps from tap
+* to tap over 1 ms in a transient, which under backward Euler follows the DC
+* solution to within the ramp rate times the buffer's microsecond time constant.
+let code = 0
+while code < 256
+  let steps[2 * code] = code * 1m
+  let steps[2 * code + 1] = taps[code]
+  let code = code + 1
+end
+alter @vtap[pwl] = steps
+option method=gear maxord=1 noinit
+tran 1m 255m 0 0.5m
+linearize far tap vrefl vrefh
+
+* one sample at each tap
+* A buffer input off its tap prints no codes, which fails the post script.
+let far_volts = v(far)
+let input_error = vecmax(abs(v(tap) - taps))
+let vlow = v(vrefl)[0]
+let vhigh = v(vrefh)[0]
+if input_error < 1e-6
+  let code = 0
+  while code < 256
+    let volts = far_volts[code]
+    let tap_volts = taps[code]
+    echo "lincode $&code $&volts $&vlow $&vhigh"
+    echo "lintap $&code $&tap_volts"
+    let code = code + 1
+  end
+else
+  echo "linearity: buffer input off its tap by $&input_error V"
 end
 .endc
 .end

@@ -5,9 +5,18 @@ kimo tester: isolated output leakage read through the sequencer's strobes
 .include lib/sequencer.sp
 .param vdd=5.5 vdd_logic=1.98
 
-* test clock 10 MHz; test rises at 0.5 us, so the first window opens on the
-* second clock edge after it (0.65 us) and the second one at 39.05 us
-Vclk clk 0 pulse(0 {vdd_logic} 50n 0.2n 0.2n 49.8n 100n)
+* test clock, 10 MHz in the windows; test rises at 0.5 us, so the first window
+* opens on the second clock edge after it (0.65 us) and closes at 13.45 us
+* The 256 ramp clocks run at 250 MHz. The ramp carries no measurement, and
+* each code step costs the simulator its switching transient at any rate, so
+* at 10 MHz about half the ramp's time points traced the quiet tail of each
+* step. The windows, strobes and force steps keep their 10 MHz clock, and the
+* ramp ends with the edge that opens window 2.
+.param ramp_period=4n
+.param window2={13.55u + 255 * ramp_period}
+Vclk_window1 clk clk_ramp pulse(0 {vdd_logic} 50n 0.2n 0.2n 49.8n 100n 135)
+Vclk_ramp clk_ramp clk_window2 pulse(0 {vdd_logic} 13.55u 0.2n 0.2n {ramp_period / 2 - 0.2n} {ramp_period} 256)
+Vclk_window2 clk_window2 0 pulse(0 {vdd_logic} {window2 + 100n} 0.2n 0.2n 49.8n 100n 131)
 Vrst rst_n 0 pwl(0 0 20n 0 20.2n {vdd_logic})
 Vtest test 0 pwl(0 0 0.5u 0 0.5002u {vdd_logic})
 Vcode code_in0 0 0
@@ -26,18 +35,23 @@ Cpad out 0 10p
 
 * neighbour held at the rail opposite the force, the worst case for the
 * open share switch
-Vnbr nbr_src 0 pwl(0 {vdd} 7.05u {vdd} 7.0502u 0 45.45u 0 45.4502u {vdd})
+Vnbr nbr_src 0 pwl(0 {vdd} 7.05u {vdd} 7.0502u 0 {window2 + 6.4u} 0 {window2 + 6.4002u} {vdd})
 Rnbr nbr_src nbr 1k
 
 * force: 0 V for the first half of each window and VDD2 for the second,
 * through 1 kohm, switched in while the sequencer isolates the channel
-Vforce force_src 0 pwl(0 0 7.05u 0 7.0502u {vdd} 39u {vdd} 39.0002u 0 45.45u 0 45.4502u {vdd})
+Vforce force_src 0 pwl(0 0 7.05u 0 7.0502u {vdd} {window2 - 50n} {vdd} {window2 - 49.8n} 0 {window2 + 6.4u} 0 {window2 + 6.4002u} {vdd})
 Rforce force_src force 1k
 Sforce force out siso 0 tester_switch
 .model tester_switch sw vt={vdd_logic / 2} vh=0.1 ron=1 roff=1e12
 
-.tran 20n 52.2u
+.tran 20n {window2 + 13.15u}
 .control
+* ngspice cuts the truncation tolerance from 7 to 1 once event models are in a
+* deck. At 20 the ramp's code steps take less than half the time points, and
+* the four strobe currents agree with a run at 7 to five digits.
+set xtrtol=20
+save strobe vdd vforce#branch vdd2#branch
 run
 let half = v(vdd)[0] / 2
 let leak_worst = 0

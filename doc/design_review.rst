@@ -3,9 +3,13 @@ Design review
 
 The plan was reviewed before design by reading it against the specification.
 Seven findings came from the first review and four cases from a second one.
+The plan was reviewed again after the first landing (findings 8 to 12), and
+the landed design was rerun and read by a review that found eight cases.
 Each row gives the failing case, its severity, what the design does about it,
-and the run that covers it. Figures are from the schematic (buffer not yet
-drawn), from the CI run of ``signoff run signoff/kimo.toml`` and the bench named.
+and the run that covers it. In the first two tables the figures are from the
+schematic (buffer not yet drawn) in the CI run of the first landing; the last
+two tables name their runs, where the buffer is simulated from its extracted
+layout.
 
 First review
 ------------
@@ -116,3 +120,130 @@ Second review
      - the d_cosim demonstration deck checks the ramp; the logic bench that checks
        every code with iso low, and a tester measurement of code 0, are not built
        yet and stand in signoff/pending.
+
+Review of the plan after the first landing
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run, result
+   * - 8
+     - The worse transistor edge is a release from isolation, which holds
+       0.15 to 0.22 us of dead time; a model fitted on a code step alone misses
+       it by 10 to 23 %.
+     - breaks model agreement
+     - The model gets a continuous dead-time state fitted on a release edge.
+     - not built yet: the model and its bench stand in signoff/pending.
+   * - 9
+     - The drawn buffer's configuration lists it alone, but its stability deck
+       needs the bias block and the share switch.
+     - breaks the buffer's row
+     - benches/stability.sp includes cells/kimo_bias.spice and
+       cells/kimo_share.spice itself; in signoff/kimo.toml, which lists them,
+       signoff uses its own copies.
+     - ``signoff run signoff/kimo_buffer.toml --only spec`` ran the deck before
+       the drawing started; the whole run now gives SIGNOFF PASS (table below).
+   * - 10
+     - The plan said codes 1 to 255 follow the first window, while the RTL
+       holds code 0 for one clock with iso low first.
+     - breaks the logic bench or the code-0 read
+     - The plan now states the RTL's sequence.
+     - not built yet: the sequencer bench and the tester's code-0 deck stand
+       in signoff/pending.
+   * - 11
+     - The tester bench took 857 s at ff_hot, three times the 5-minute rule.
+     - breaks the CI budget
+     - Faster ramp clock between the windows (review case 6 below).
+     - tester bench at ff_hot; time in the README's bench table.
+   * - 12
+     - The extraction reserve was sized at code 128, but the worst case is
+       code 255 with the line at slow and cold, lower still at 5.5 V.
+     - costs margin, hides a miss
+     - Reserve sized at code 255 with the line; the crossings add ss cold at
+       5.5 V and the skewed corners at both supply ends.
+     - doc/crossings.rst: worst 53.6 deg at ss_cold_5v5, code 255, with the
+       line, buffer extracted; no case within 3 deg of 45 deg, so no row of our
+       own was added.
+
+Review of the landed design
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run, result
+   * - 1
+     - tests/test_gmid.py compared regenerated floating-point text byte for
+       byte, and numpy's exp and log differ in the last digit between
+       processors.
+     - breaks CI on another machine
+     - The test reads both files and compares every number within a relative
+       tolerance of 1e-12.
+     - pytest in the CI run of this landing.
+   * - 2
+     - On a full-scale edge x1 and the top summing mirror ran to VDD2, and the
+       output overshot to the rail; about 0.6 us of every settle was recovery.
+     - costs settle, overshoot
+     - MPF1C chokes the boost's share into f1 as x1 rises; diodes clamp g1 and
+       g2; the summing mirror is 6/10; the boost limits are about 15 uA. See
+       :doc:`failures`.
+     - settle bench, every corner (README). x1 stays within 0.4 V of its rest;
+       settle_us fell from 2.23 to 1.81 us worst. Overshoot is 1.7 to 3.3 %
+       against the plan's 1 %, listed in signoff/pending with four attempts.
+   * - 3
+     - startup_safe missed at every cold corner: 340 ns at ss_cold, where
+       nothing conducts below about 1.08 V of VDD2.
+     - breaks startup_safe
+     - Third attempt, a circuit fix: MIM capacitors preset the iso and cs
+       shifters' latches and outputs from VDD2 = 0 V (ports up and down of
+       kimo_level_shifter). The bench's definition and floor are unchanged.
+     - startup bench: 0 ns at every corner; 0 ns at every crossing
+       (doc/crossings.rst).
+   * - 4
+     - Worst phase margin 50.7 deg on the schematic, and lower at 5.5 V,
+       before extraction takes its share.
+     - costs margin
+     - The summing mirror's doublet moved past the crossover (6/10 instead of
+       8/16).
+     - stability bench: 60.6 deg worst on the schematic at ss_cold, 56.8 deg
+       with the buffer extracted (both configurations), 53.6 deg at the worst
+       crossing.
+   * - 5
+     - The line bench's operating point converged only by ngspice's transient
+       fallback.
+     - hides an unsettled start
+     - The line bench ramps every supply from 0 V over its first microsecond,
+       and its first line is not measured.
+     - line bench at every corner without the note in the CI run of this
+       landing.
+   * - 6
+     - The linearity bench took 23 minutes a corner and the tester bench
+       857 s at ff_hot.
+     - breaks the CI budget
+     - Linearity from one operating point of the string and one quasi-static
+       sweep of the buffer through its 256 taps; the tester's ramp between the
+       windows runs on a faster clock.
+     - bench times in the README; agreement with the 256-point deck in
+       doc/linearity.rst.
+   * - 7
+     - A test applied the fault patch, which signoff's fault check does.
+     - tests what the tool checks
+     - Removed, with the same test for the layout fault.
+     - tests/test_patches.py and tests/test_layout.py keep only the generator
+       and first-line checks.
+   * - 8
+     - The second review of the plan was not in this file.
+     - missing record
+     - Added above as findings 8 to 12.
+     - this file.

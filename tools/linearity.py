@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """End-point INL and DNL of the channel from the linearity bench's log.
 
-The bench prints one line per code: 'lincode CODE VFAR VREFL VREFH'.
+The bench prints one line per code: 'lincode CODE VFAR VREFL VREFH', and the
+string node of each code as 'lintap CODE VOLTS'.
 """
 
 import math
@@ -10,6 +11,7 @@ import sys
 
 CODES = 256
 LINE = re.compile(r"^lincode\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+TAP_LINE = re.compile(r"^lintap\s+(\S+)\s+(\S+)\s*$")
 
 
 class LinearityError(Exception):
@@ -18,11 +20,20 @@ class LinearityError(Exception):
 
 def read_codes(text):
     """Far-end voltage for each code 0..255, from the log text."""
+    return read_per_code(text, "lincode", LINE)
+
+
+def read_taps(text):
+    """String node voltage for each code 0..255, from the log text."""
+    return read_per_code(text, "lintap", TAP_LINE)
+
+
+def read_per_code(text, tag, pattern):
     found = {}
     for number, line in enumerate(text.splitlines(), 1):
-        if not line.startswith("lincode"):
+        if not line.startswith(tag):
             continue
-        match = LINE.match(line)
+        match = pattern.match(line)
         if not match:
             raise LinearityError(f"line {number} is garbled: {line!r}")
         try:
