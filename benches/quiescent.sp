@@ -4,6 +4,7 @@ kimo quiescent: VDD2 current at code 128, iso and cs low
 .include lib/panel.sp
 .include lib/supplies.sp
 .include lib/code_inputs.sp
+.include lib/buffer_start.sp
 .param vdd=5 vdd_logic=1.8
 
 * code 128

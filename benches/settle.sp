@@ -4,6 +4,7 @@ kimo settle: full-scale edges at the far end, from the code and from release
 .include lib/panel.sp
 .include lib/supplies.sp
 .include lib/code_inputs.sp
+.include lib/buffer_start.sp
 .param vdd=5 vdd_logic=1.8
 
 * edges: code 0 to 255 at 1 us and back at 6 us; then a release onto

@@ -27,17 +27,29 @@ lines that the post script reads.
 Results
 -------
 
-Each figure is from ``signoff sim signoff/kimo.toml linearity --corner C``
-on one core, with the wall time of that command.
+Each figure is from ``signoff sim signoff/kimo.toml linearity`` at the four
+corners on four cores, with the wall time of the whole command.
 
-======== ========= ========= ============
-Corner   INL (LSB) DNL (LSB) Run time (s)
-======== ========= ========= ============
-tt       0.018     0.0016    30
-ss_cold  0.108     0.0057    119
-ss_hot   0.182     0.0093    32
-ff_hot   0.037     0.0028    35
-======== ========= ========= ============
+======== ========= =========
+Corner   INL (LSB) DNL (LSB)
+======== ========= =========
+tt       0.024     0.0016
+ss_cold  0.103     0.0063
+ss_hot   0.174     0.0093
+ff_hot   0.041     0.0028
+======== ========= =========
+
+The four corners took 172 s together; ss_cold is the slowest run at about
+two minutes.
+
+At ss_cold ngspice found the operating point of the channel only by its
+transient fallback. The deck therefore gives every shifter latch a starting
+guess, sets a 1 Tohm shunt on every node, and holds the first tap for 1 ms
+before the first sample. The string's operating point now converges directly;
+the transient's own start at ss_cold still uses the fallback, and the held
+millisecond settles it before code 0 is read. These changes came after the
+agreement run below, which was not repeated. They moved the INL at tt from
+0.018 to 0.024 LSB and the other corners by less than 0.01 LSB.
 
 The same command with the old deck, 256 operating points of the whole
 channel, took 1165 s at tt with the schematic buffer and 2192 s with the

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-PATCHES = ["tests/faults/mpisw_gate.patch", "doc/studies/paper_gating.patch"]
+PATCHES = ["tests/faults/share_gates.patch", "doc/studies/paper_gating.patch"]
 
 
 def test_committed_patches_match_their_generator(tmp_path):
