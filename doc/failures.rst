@@ -196,3 +196,28 @@ have a 60-minute limit. A sweep of the code that starts each point from the
 last one was tried, with the bits moving in quarter steps; it still fell back
 to gmin stepping and was no faster, so each code stays a fresh operating
 point.
+
+The planted circuit fault stopped failing
+-----------------------------------------
+
+Once the channel's configuration simulated the extracted buffer, the planted
+fault, a patch to MPISW's gate in cells/kimo_buffer.spice, no longer changed
+anything that was simulated, and the CI run of this work on a clean clone
+reported that function_typical still passed under it. A schematic patch only
+reaches cells that are simulated as schematics. The planted fault now swaps
+the gates of the share switch (cells/kimo_share.spice), which makes the column
+fight its neighbour while it drives; the layout fault of the buffer lives in
+the buffer's own configuration.
+
+Operating points with the extracted buffer
+------------------------------------------
+
+With the extracted buffer, the operating points of the settle bench at
+ss_cold, the quiescent bench at tt and the linearity bench at ss_cold were
+found only by ngspice's transient fallback (notes of the same CI run).
+benches/lib/buffer_start.sp gives the driver gates a starting guess near
+their rest, which the settle and quiescent benches include; the linearity
+bench also guesses every latch and sets a 1 Tohm shunt on each node, and
+holds its first tap for 1 ms so that the transient's start, which at ss_cold
+still takes the fallback, has settled before the first sample.
+
