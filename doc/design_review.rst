@@ -234,8 +234,10 @@ Review of the landed design
      - Linearity from one operating point of the string and one quasi-static
        sweep of the buffer through its 256 taps; the tester's ramp between the
        windows runs on a faster clock.
-     - bench times in the README; agreement with the 256-point deck in
-       doc/linearity.rst.
+     - bench times in the README: linearity 58 to 199 s a corner; the tester
+       bench 447 s at ff_hot in the CI run (1118 s before), still over five
+       minutes and listed in signoff/pending. Agreement with the 256-point deck
+       in doc/linearity.rst.
    * - 7
      - A test applied the fault patch, which signoff's fault check does.
      - tests what the tool checks

@@ -25,10 +25,10 @@ slew only while the output stage is delivering several times its rest current.
 
 | Block | File | What it is |
 |---|---|---|
-| kimo_level_shifter | cells/kimo_level_shifter.spice | 1.8 V input inverter, 5 V latch with set and reset, 5 V output inverters |
+| kimo_level_shifter | cells/kimo_level_shifter.spice | 1.8 V input inverter, 5 V latch with set and reset, 5 V output inverters, MIM power-up preset (ports up and down) |
 | kimo_vdd_sense | cells/kimo_vdd_sense.spice | holds the iso shifter set and the cs shifter reset while VDD is below about 1 V |
 | kimo_rdac | cells/kimo_rdac.spice | 255 res_high_po units of 500 ohm, 8-level tree of 5 V transmission gates, LSB at the string |
-| kimo_buffer | cells/kimo_buffer.spice | NMOS and PMOS input pairs, current-copying auxiliary tails, folded-cascode summing, floating class-AB control, MPD1/MND1, cascoded Miller compensation in MIM, MPISW/MNISW |
+| kimo_buffer | cells/kimo_buffer.spice, layout/kimo_buffer.py | NMOS and PMOS input pairs, current-copying auxiliary tails, folded-cascode summing with clamped fold nodes, floating class-AB control, MPD1/MND1, cascoded Miller compensation in MIM, MPISW/MNISW; drawn and extracted |
 | kimo_bias | cells/kimo_bias.spice | bias voltages from the 1 uA reference; opens the class-AB reference legs while isolated |
 | kimo_share | cells/kimo_share.spice | 5 V transmission gate to the neighbour column |
 | kimo_channel | cells/kimo_channel.spice | the analog top: ten level shifters, sensor, DAC, bias, buffer and share switch |
@@ -55,50 +55,74 @@ tables, written to build/gmid/; doc/gmid.png is its plot at tt).
 
 ## Results
 
-Every figure is from the schematic with junction areas and estimated wire
-loads; the buffer is not drawn yet. Each comes from the bench named, run by
-`signoff run signoff/kimo.toml` (CI, all corners: tt, ss_cold, ss_hot,
-ff_hot).
+The buffer core is drawn (layout/kimo_buffer.py) and every bench simulates
+its extracted netlist (capacitance only); every other block is its schematic
+with junction areas and estimated wire loads. Each figure below comes from
+the CI run of this landing on a clean clone: `signoff run
+signoff/kimo_buffer.toml` (tt, ss_cold, ff_hot) and `signoff run
+signoff/kimo.toml` (tt, ss_cold, ss_hot, ff_hot).
 
-| Row | Limit | Worst figure | Where | Bench | Status |
-|---|---|---|---|---|---|
-| INL, end-point fit | 0.5 LSB | 0.19 LSB | ss_hot | linearity | met (stretch 0.25 met) |
-| DNL | 0.3 LSB | 0.008 LSB | ss_hot | linearity | met |
-| Offset sigma, 30 samples | 3 mV | 2.48 mV | tt, code 0 | offset | met |
-| 99.9 % settling, far end | 2.5 us | 2.23 us | ss_hot | settle | met (stretch 1.5 missed) |
-| Phase margin, line and 10 pF | 45 deg | 50.7 deg | ss_cold, code 255, line | stability | met |
-| Isolated leakage | 20 nA | 1.03 nA | ff_hot | tester | met |
-| VDD2 quiescent, code 128 | 30 uA | 25.6 uA | tt | quiescent | met |
-| Line sequence, tt | 1 LSB | 0.051 LSB | tt | line | met |
-| Line sequence, all corners | 1 LSB | 0.37 LSB | ss_hot | line | met |
-| Start-up to 1 LSB | 10 us | 1.98 us | ss_hot | startup | met |
-| Unsafe time at power-up | 0 ns | 340 ns | ss_cold | startup | missed, pending |
-| Model agreement, logic bench, reset test, flow | | | | | not built, pending |
+| Row | Limit | Worst figure | Where | Bench | Source | Status |
+|---|---|---|---|---|---|---|
+| INL, end-point fit | 0.5 LSB | 0.174 LSB | ss_hot | linearity | string schematic, buffer extracted | met (stretch 0.25 met) |
+| DNL | 0.3 LSB | 0.0093 LSB | ss_hot | linearity | string schematic, buffer extracted | met |
+| Offset sigma, 30 samples | 3 mV | 1.93 mV | tt, code 255 | offset | buffer extracted | met |
+| 99.9 % settling, far end | 2.5 us | 1.81 us | ss_hot | settle | buffer extracted | met (stretch 1.5 missed) |
+| Phase margin, line and 10 pF | 45 deg | 56.8 deg | ss_cold, code 255, line | stability | buffer extracted, both configurations | met |
+| Isolated leakage | 20 nA | 1.49 nA | ff_hot | tester | buffer extracted | met |
+| VDD2 quiescent, code 128 | 30 uA | 27.6 uA | tt | quiescent | buffer extracted | met |
+| Line sequence, tt | 1 LSB | 0.027 LSB | tt | line | buffer extracted | met |
+| Line sequence, all corners | 1 LSB | 0.32 LSB | ss_hot | line | buffer extracted | met |
+| Start-up to 1 LSB | 10 us | 1.84 us | ss_hot | startup | buffer extracted | met |
+| Unsafe time at power-up | 0 ns | 0 ns | every corner | startup | buffer extracted | met |
+| kimo_buffer: DRC (KLayout, Magic), LVS | 0 errors, match | 0, 0, match | | signoff drc, lvs | layout | met |
+| Model agreement, logic bench, reset test, flow | | | | | | not built, pending |
 
-The INL and DNL come from the nominal string; the linearity row is run at
-the corners without mismatch samples. The benches also print figures that no
-row holds:
+The offset row is judged on the extracted buffer, whose drivers and pairs
+are simulated finger by finger with a mismatch draw each. The schematic gives
+2.81 mV at tt, code 0 (`signoff sim signoff/kimo.toml offset --corner tt`
+before the layout key was set). The figures that no row holds:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|
-| slew rising / falling (V/us) | 7.4 / 8.1 | 7.2 / 7.3 | 6.9 / 6.8 | 7.6 / 8.8 | settle |
-| near-end overshoot rising / falling (%) | 4.3 / 2.5 | 4.9 / 3.4 | 5.0 / 2.6 | 3.8 / 1.8 | settle |
-| release to drive (us) | 0.17 | 0.16 | 0.23 | 0.19 | line |
-| shared level at the far end (V) | 2.45 to 2.56 | 2.20 to 2.31 | 2.20 to 2.31 | 2.71 to 2.81 | line |
-| VDD2 current while isolated (uA) | | | | 5.3 | tester |
+| slew rising / falling (V/us) | 6.1 / 7.2 | 5.4 / 6.9 | 5.1 / 6.3 | 6.9 / 7.6 | settle |
+| near-end overshoot rising / falling (%) | 1.8 / 2.6 | 1.7 / 3.3 | 1.8 / 2.4 | 2.6 / 2.1 | settle |
+| far-end overshoot rising / falling (%) | 1.0 / 1.8 | 0.8 / 2.2 | 1.3 / 1.9 | 1.9 / 1.6 | settle |
+| release to drive (us) | 0.165 | 0.147 | 0.219 | 0.178 | line |
+| shared level at the far end (V) | 2.45 to 2.56 | 2.20 to 2.31 | 2.20 to 2.31 | 2.70 to 2.81 | line |
+| VDD2 current while isolated (uA) | | | | 5.46 | tester |
 
-The rows that are not met, and every part of the specification that is not
-built yet, are listed in signoff/pending, which CI prints. Design failures
-met on the way are in doc/failures.rst and the review of the plan in
-doc/design_review.rst.
+The overshoot is above the plan's 1 %, release to drive above its 0.2 us at
+ss_hot, and both stand in signoff/pending with their attempts in
+doc/failures.rst. The crossings of the specification's ranges (skewed
+processes, both supply ends, passives against transistors) are recorded in
+doc/crossings.rst: no limit is missed there, and the worst phase margin of
+the extracted buffer is 53.6 deg at ss cold with VDD2 at 5.5 V. Linearity
+over 30 mismatch samples at tt (`make linearity-mismatch`) and the fast
+linearity bench's agreement with the 256-point deck are in doc/linearity.rst.
+
+## Layout
+
+![kimo_buffer layout](doc/layout.png)
+
+layout/kimo_buffer.py draws the buffer core with gdstk from the kit's layer
+numbers (`make layout` writes build/gds/kimo_buffer.gds; `make doc/layout.png`
+draws the picture with KLayout). The input pairs are common-centroid rows with
+dummies, the summing mirror and bottom sources are cross-coupled quads, the
+drivers are rows of 1 um (PMOS) and 0.5 um (NMOS) fingers with the copy
+fingers and switches at the row ends, each well has its guard ring, and the
+Miller capacitors are one MIM band. signoff gives an area of 5520 um2 (about
+80 by 69 um) and 839 fF of extracted wiring capacitance, of which 253 fF is
+the n-well to the substrate.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool on this machine's PATH (read
 `signoff help`). It runs every bench at every corner and holds each figure to
-the specification's locked limits in signoff/kimo.limits.toml. Only a last
-line of SIGNOFF PASS is signed off; while rows stand in signoff/pending the
-verdict is SIGNOFF OPEN at best.
+the specification's locked limits in signoff/kimo.limits.toml and
+signoff/kimo_buffer.limits.toml. Only a last line of SIGNOFF PASS is signed
+off. The drawn buffer's configuration ends in SIGNOFF PASS; the channel's
+ends in SIGNOFF OPEN while rows stand in signoff/pending.
 
 ## Use
 
@@ -107,19 +131,41 @@ codes) at the typical corner:
 
     make line
 
-The tests, which build the tables and the sequencer model, run pytest and
-then the whole sign-off:
+The tests, which build the tables, the sequencer model and the buffer layout,
+run pytest and then the whole sign-off of both configurations:
 
     make check
 
-CI runs `.ci/run`, which installs pytest and numpy and calls `make check`.
-On this 8-core machine `make check` took 1590 s (27 min) on a clean clone,
-of which the sign-off run took about 25 min; its verdict was SIGNOFF OPEN,
-with every failed item on the pending list and the planted fault caught.
+CI runs `.ci/run`, which installs pytest, numpy and gdstk and calls `make
+check`. On this 8-core machine `make check` took 762 s (13 min) on a clean
+clone with an empty HOME; the verdicts were SIGNOFF PASS for kimo_buffer and
+SIGNOFF OPEN for kimo, with every failed item on the pending list and both
+planted faults caught. The benches took, each at one corner in that run
+(eight runs at a time):
 
-Other targets: `make blocks` (the block check decks in benches/blocks at tt, ss_cold and ff_hot), `make sequencer-reset-test` (Icarus reset check of the
-sequencer), `make sequencer-demo` (the sequencer through ngspice's d_cosim),
-`make study-paper-gating` (the 2021 paper's own auxiliary gating at
+| Bench | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| linearity | 58 s | 199 s | 58 s | 66 s |
+| offset (each sample) | 2 s | | | |
+| settle | 92 s | 102 s | 90 s | 99 s |
+| stability (each case) | 4 s | 4 s | 4 s | 4 s |
+| tester | | | | 447 s |
+| quiescent | 27 s | | | |
+| line | 195 s | 203 s | 180 s | 182 s |
+| startup | 147 s | 139 s | 119 s | 112 s |
+| kimo_buffer, all its checks | 22 s | | | |
+
+The tester bench is over the 5 minutes a bench that the plan allows, and
+stands in signoff/pending.
+
+Other targets: `make blocks` (the block check decks in benches/blocks at tt,
+ss_cold and ff_hot), `make crossings` (each block's shortest bench at the
+crossings, about 50 minutes on 2 cores, results in doc/crossings.rst), `make
+linearity-agreement` (the linearity bench against the 256-point deck at tt,
+about 40 minutes), `make linearity-mismatch` (30 fixed-seed samples at tt,
+about 8 minutes on 2 cores), `make sequencer-reset-test` (Icarus reset check
+of the sequencer), `make sequencer-demo` (the sequencer through ngspice's
+d_cosim), `make study-paper-gating` (the 2021 paper's own auxiliary gating at
 ss_cold), `make doc/gmid.png` (needs matplotlib).
 
 ## References
