@@ -155,8 +155,10 @@ planted faults caught. The benches took, each at one corner in that run
 | startup | 147 s | 139 s | 119 s | 112 s |
 | kimo_buffer, all its checks | 22 s | | | |
 
-The tester bench is over the 5 minutes a bench that the plan allows, and
-stands in signoff/pending.
+A second run of `.ci/run` on a clean clone of the final commit took 865 s,
+with the same figures and verdicts; the tester bench took 567 s there. It is
+over the 5 minutes a bench that the plan allows, and stands in
+signoff/pending.
 
 Other targets: `make blocks` (the block check decks in benches/blocks at tt,
 ss_cold and ff_hot), `make crossings` (each block's shortest bench at the
