@@ -10,7 +10,7 @@ kimo linearity: far-end voltage at every code, from the string's operating point
 * No DC current flows in the switch tree, so each tap equals its string node.
 * One operating point of the channel gives all 256 taps, and a second buffer,
 * with the line and the neighbour, is then swept through those voltages. This
-* takes under two minutes a corner, where 256 operating points of the whole
+* takes one to three minutes a corner, where 256 operating points of the whole
 * channel took 20 to 40.
 
 * channel at code 0, for its string
