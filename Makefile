@@ -10,7 +10,7 @@ IVERILOG_FLAGS = -g2012 -Wall -Wno-timescale
 # The wrapper goes first: its timescale carries over to the product RTL, which has none.
 SEQUENCER_COSIM_SOURCES = benches/cosim/kimo_sequencer_cosim.sv rtl/kimo_sequencer.sv
 
-.PHONY: all build tables sequencer sequencer-reset-test sequencer-demo pytest signoff check line blocks clean study-paper-gating
+.PHONY: all build tables sequencer sequencer-demo pytest signoff check line blocks clean study-paper-gating
 
 all: build
 
@@ -25,22 +25,20 @@ build/gmid/nfet_g5v0d10v5_%.csv: tools/gmid.py
 doc/gmid.png: tools/gmid.py
 	$(PYTHON) tools/gmid.py --corner tt --out build/gmid --plot $@
 
-# sequencer: Icarus model for d_cosim, reset test, demo deck
+# sequencer: Icarus model for d_cosim, demo deck
 sequencer: $(RTL_BUILD)/kimo_sequencer.vvp
 
 $(RTL_BUILD)/kimo_sequencer.vvp: $(SEQUENCER_COSIM_SOURCES)
 	mkdir -p $(@D)
 	iverilog $(IVERILOG_FLAGS) -s kimo_sequencer_cosim -o $@ $(SEQUENCER_COSIM_SOURCES)
 
-$(RTL_BUILD)/kimo_sequencer_reset_tb.vvp: benches/cosim/kimo_sequencer_reset_tb.sv rtl/kimo_sequencer.sv
-	mkdir -p $(@D)
-	iverilog $(IVERILOG_FLAGS) -s kimo_sequencer_reset_tb -o $@ $^
-
-sequencer-reset-test: $(RTL_BUILD)/kimo_sequencer_reset_tb.vvp
-	vvp -n $<
-
 sequencer-demo: $(RTL_BUILD)/kimo_sequencer.vvp
 	ngspice -b benches/cosim/sequencer_demo.sp
+
+# self-checking bench and reset test in Icarus, into build/sequencer
+.PHONY: sequencer-bench
+sequencer-bench:
+	SIGNOFF_DIR= bash benches/sequencer/run.sh
 
 # tests and sign-off
 pytest: build
@@ -87,6 +85,11 @@ linearity-mismatch: layout
 clean:
 	rm -rf build
 
+# sequencer through ORFS sky130hd, into build/flow
+.PHONY: flow
+flow:
+	SIGNOFF_DIR= bash flow/run_flow.sh
+
 # design study: the paper's own auxiliary gating at ss_cold, on a copy
 study-paper-gating: build
 	rm -rf build/study/paper_gating && mkdir -p build/study/paper_gating
@@ -103,3 +106,16 @@ layout:
 
 doc/layout.png: layout layout/plot_layout.py
 	klayout -zz -r layout/plot_layout.py -rd gds=build/gds/kimo_buffer.gds -rd png=$@
+
+# datasheet plots from fresh runs of their benches (outside CI, about 6
+# minutes, needs matplotlib)
+DATASHEET_RUNS ?= build/datasheet
+.PHONY: datasheet-plots
+datasheet-plots: sequencer layout
+	rm -rf $(DATASHEET_RUNS) && mkdir -p $(DATASHEET_RUNS)
+	$(SIGNOFF) sim $(CONFIG) settle --corner tt --out $(DATASHEET_RUNS)/settle_tt -j 2
+	$(SIGNOFF) sim $(CONFIG) settle --corner ss_hot --out $(DATASHEET_RUNS)/settle_ss_hot -j 2
+	$(SIGNOFF) sim $(CONFIG) stability --corner tt --out $(DATASHEET_RUNS)/stability_tt -j 2
+	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --out $(DATASHEET_RUNS)/linearity_tt -j 2
+	$(SIGNOFF) sim $(CONFIG) line --corner tt --out $(DATASHEET_RUNS)/line_tt -j 2
+	$(PYTHON) tools/datasheet_plots.py $(DATASHEET_RUNS) doc/plots

@@ -81,5 +81,10 @@ while line < 5
 end
 let release_to_drive_us = release_worst * 1e6
 print error_lsb release_to_drive_us
+
+* waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata line_plot.txt v(code0) v(iso) v(cs) v(out) v(far) v(nbr)
 .endc
 .end

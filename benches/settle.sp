@@ -88,5 +88,10 @@ let overshoot_near_fall_pct = 100 * max(final_low - near_min_b, final_low2 - nea
 let overshoot_far_rise_pct = 100 * max(far_max_a - final_high, far_max_c - final_high2) / step
 let overshoot_far_fall_pct = 100 * max(final_low - far_min_b, final_low2 - far_min_d) / step
 print overshoot_near_rise_pct overshoot_near_fall_pct overshoot_far_rise_pct overshoot_far_fall_pct
+
+* waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata settle_plot.txt v(code0) v(iso) v(out) v(far)
 .endc
 .end

@@ -48,5 +48,10 @@ meas ac crossing_hz when loop_db=0 fall=1
 meas ac loop_phase find loop_deg at=crossing_hz
 let phase_margin_deg = 180 + loop_phase
 print phase_margin_deg
+
+* loop gain for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata stability_plot.txt loop_db loop_deg
 .endc
 .end

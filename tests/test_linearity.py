@@ -1,3 +1,5 @@
+import csv
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -257,3 +259,38 @@ def test_tap_lines_are_read_by_code():
     text = "lintap 1 0.218\nlincode 0 0.2 0.2 4.8\n" + "".join(f"lintap {code} {0.2 + LSB * code:.6f}\n" for code in (0, *range(2, 256)))
     taps = linearity.read_taps(text)
     assert taps[1] == pytest.approx(0.218) and taps[255] == pytest.approx(0.2 + LSB * 255, abs=1e-6)
+
+
+# per-code table for the datasheet
+
+def run_in_signoff_dir(path, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "linearity.py"), str(path)], capture_output=True, text=True, env=environment)
+
+
+def test_table_holds_every_code_with_its_sign(tmp_path):
+    done = run_in_signoff_dir(CASES / "linearity_bumps.log", tmp_path)
+    assert done.returncode == 0, done.stderr
+    with open(tmp_path / "linearity.csv", newline="") as table:
+        rows = list(csv.DictReader(table))
+    assert [int(row["code"]) for row in rows] == list(range(256))
+    assert rows[0]["dnl_lsb"] == ""
+    assert float(rows[100]["inl_lsb"]) == pytest.approx(0.30, abs=1e-4)
+    assert float(rows[200]["inl_lsb"]) == pytest.approx(-0.45, abs=1e-4)
+    assert float(rows[100]["dnl_lsb"]) == pytest.approx(0.30, abs=1e-4)
+    assert float(rows[101]["dnl_lsb"]) == pytest.approx(-0.30, abs=1e-4)
+    assert float(rows[200]["dnl_lsb"]) == pytest.approx(-0.45, abs=1e-4)
+    assert float(rows[255]["far_v"]) == pytest.approx(0.2 + 255 * LSB, abs=1e-6)
+
+
+def test_garbled_log_writes_no_table(tmp_path):
+    done = run_in_signoff_dir(CASES / "linearity_garbled.log", tmp_path)
+    assert done.returncode != 0
+    assert not (tmp_path / "linearity.csv").exists()
+
+
+def test_no_table_outside_a_run(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "linearity.py"), str(CASES / "linearity_bumps.log")], capture_output=True, text=True, env=environment, cwd=tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert list(tmp_path.iterdir()) == []

@@ -2,10 +2,13 @@
 """End-point INL and DNL of the channel from the linearity bench's log.
 
 The bench prints one line per code: 'lincode CODE VFAR VREFL VREFH', and the
-string node of each code as 'lintap CODE VOLTS'.
+string node of each code as 'lintap CODE VOLTS'. Inside a signoff run
+(SIGNOFF_DIR set) the per-code figures also go to linearity.csv there.
 """
 
+import csv
 import math
+import os
 import re
 import sys
 
@@ -62,6 +65,16 @@ def endpoint_errors(volts):
     return inl, dnl
 
 
+def write_table(path, volts, inl, dnl):
+    """Far-end voltage, INL and DNL of every code; DNL of code c is the step from c - 1 to c."""
+    with open(path, "w", newline="") as table:
+        writer = csv.writer(table)
+        writer.writerow(["code", "far_v", "inl_lsb", "dnl_lsb"])
+        for code, volt in enumerate(volts):
+            step = f"{dnl[code - 1]:.6g}" if code > 0 else ""
+            writer.writerow([code, f"{volt:.9g}", f"{inl[code]:.6g}", step])
+
+
 def main(argv):
     if len(argv) != 2:
         raise SystemExit("usage: linearity.py RUN_LOG")
@@ -69,6 +82,8 @@ def main(argv):
         with open(argv[1], errors="replace") as log:
             volts = read_codes(log.read())
         inl, dnl = endpoint_errors(volts)
+        if os.environ.get("SIGNOFF_DIR"):
+            write_table(os.path.join(os.environ["SIGNOFF_DIR"], "linearity.csv"), volts, inl, dnl)
     except (OSError, LinearityError) as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1

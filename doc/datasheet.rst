@@ -1,0 +1,359 @@
+kimo column channel
+===================
+
+kimo is one 8-bit column channel of a smartwatch display driver on SKY130. The
+pixel code selects one tap of a 256-tap res_high_po string between vrefl and
+vrefh, and a 5 V rail-to-rail class-AB buffer copies that tap onto the panel
+column. There is no switch in series with the output. Isolation switches in the
+output stage pull the driver gates to the rails instead, so the column can be
+charge-shared with its neighbour and a production tester can force the pad and
+read its leakage through the same switches. A small sequencer passes the timing
+controller's code, iso and cs through in mission mode and runs the production
+test sequence when test is raised.
+
+::
+
+    code[7:0], iso, cs (1.8 V)            vrefh  vrefl          ibias (1 uA)
+           |                                  |      |                |
+    [kimo_sequencer] test, clk, rst_n    [kimo_rdac: string + tree]  [kimo_bias]
+           |                                  | tap                   | vbn vbnc vbpc vabn vabp
+    [kimo_level_shifter] x10 --b/bb-------->  +--> inp [kimo_buffer] out ---+--- column line (far end)
+           |    ^ set/reset                                ^ inn <----------+
+    [kimo_vdd_sense]                     iso/iso_b --------+                |
+           +-- cs/cs_b ------------------------------> [kimo_share] --------+--- nbr (neighbour column)
+
+Pins
+----
+
+The analog top is kimo_channel (``cells/kimo_channel.spice``). The sequencer
+(``rtl/kimo_sequencer.sv``) sits in the 1.8 V logic and drives the channel's
+code, iso and cs pins.
+
+.. list-table:: kimo_channel
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - vdd2
+     - supply
+     - 4.5 to 5.5 V
+     - buffer, DAC switches, bias, share switch, level-shifter outputs
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+     - level-shifter inputs, VDD sensor
+   * - vss
+     - supply
+     - 0 V
+     - ground
+   * - vrefh
+     - in
+     - analog
+     - top of the string (tap 255), VDD2 - 0.2 V
+   * - vrefl
+     - in
+     - analog
+     - bottom of the string (tap 0), 0.2 V
+   * - ibias
+     - in
+     - analog
+     - 1 uA reference current, drawn from VDD2 through kimo_bias
+   * - code0 to code7
+     - in
+     - 1.8 V
+     - pixel code, code0 is the LSB
+   * - iso
+     - in
+     - 1.8 V
+     - high isolates the column (driver gates at the rails, output bias cut)
+   * - cs
+     - in
+     - 1.8 V
+     - high closes the share switch to nbr
+   * - out
+     - out
+     - 0.2 V to VDD2 - 0.2 V
+     - column pad, near end of the line
+   * - nbr
+     - inout
+     - analog
+     - neighbour column pad
+
+.. list-table:: kimo_sequencer
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - clk
+     - in
+     - 1.8 V
+     - test clock, 10 MHz in the benches, used in test mode only
+   * - rst_n
+     - in
+     - 1.8 V
+     - asynchronous reset, low holds iso high, cs low and code 0
+   * - test
+     - in
+     - 1.8 V
+     - high starts the test sequence (two-flop synchroniser), low returns to mission mode at once
+   * - code_in[7:0]
+     - in
+     - 1.8 V
+     - pixel code from the timing controller
+   * - iso_in
+     - in
+     - 1.8 V
+     - isolation request from the timing controller
+   * - cs_in
+     - in
+     - 1.8 V
+     - share request, passed on only while iso_in is high
+   * - code[7:0]
+     - out
+     - 1.8 V
+     - to code0 to code7 of the channel
+   * - iso
+     - out
+     - 1.8 V
+     - to iso of the channel
+   * - cs
+     - out
+     - 1.8 V
+     - to cs of the channel
+   * - strobe
+     - out
+     - 1.8 V
+     - high while the tester should average the force current
+   * - done
+     - out
+     - 1.8 V
+     - end of the test sequence
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDD2
+     - 4.5
+     - 5.0
+     - 5.5
+     - V
+   * - VDD
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -30
+     - 27
+     - 85
+     - °C
+   * - vrefh
+     -
+     - VDD2 - 0.2
+     -
+     - V
+   * - vrefl
+     -
+     - 0.2
+     -
+     - V
+   * - ibias
+     -
+     - 1
+     -
+     - uA
+   * - Column load
+     -
+     - 2 and 50
+     -
+     - kOhm and pF
+
+The column load is a five-segment RC line of 2 kOhm and 50 pF in total, with
+its far end open. The neighbour is a second such line, driven to the opposite
+full-scale level through 1 kOhm while the channel drives. The rows are judged
+at four corners, except where the results table shows fewer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD2
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 5.0 V
+     - 1.8 V
+     - 27 °C
+     - typical
+   * - ss_cold
+     - slow
+     - 4.5 V
+     - 1.62 V
+     - -30 °C
+     - high
+   * - ss_hot
+     - slow
+     - 4.5 V
+     - 1.62 V
+     - 85 °C
+     - high
+   * - ff_hot
+     - fast
+     - 5.5 V
+     - 1.98 V
+     - 85 °C
+     - low
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - iso
+     - cs
+     - Drivers
+     - Column
+   * - Drive
+     - 0
+     - 0
+     - class-AB loop
+     - follows the selected tap
+   * - Isolate
+     - 1
+     - 0
+     - gates at the rails, floating control and output bias cut
+     - floats
+   * - Share
+     - 1
+     - 1
+     - as isolate
+     - equalises with nbr
+   * - Test window
+     - 1, from the sequencer
+     - 0
+     - as isolate
+     - forced by the tester
+   * - Power-up, VDD below about 1 V
+     - held 1
+     - held 0
+     - as isolate
+     - floats
+
+In normal operation a line lasts 5 us. The timing controller applies the new
+code and raises iso at the start of the line, raises cs from 0.2 to 1.2 us to
+share charge with the neighbour, and releases iso at 1.4 us. The string and tree
+settle while the column is isolated, so the buffer starts from a settled tap
+and the far end is within 1 LSB 2.5 us after the release.
+
+In test mode the sequencer holds code 0 and opens a window of 128 clocks with
+iso high and cs low. The tester forces the pad to 0 V through 1 kOhm for the
+first 64 clocks and to VDD2 for the rest, and averages the force current while
+strobe is high (clocks 52 to 59 and 116 to 123). At the end of the window iso
+falls with code 0 held for one clock, then the codes 1 to 255 follow at one a
+clock, and a second window opens at code 255. The tester may stop the clock on
+any code to measure it.
+
+Results
+-------
+
+The table comes from the report of a whole ``signoff run signoff/kimo.toml``.
+Each corner column holds the worst value at that corner over the row's points
+(code, load, mismatch samples), and Where gives the corner and point of the
+worst. The buffer core is simulated from its extracted layout (capacitance
+only) in every bench, and the other blocks from their schematics with junction
+areas and estimated wire loads.
+
+.. include:: datasheet_results.rst
+
+The behavioural model (Verilog-A) is not finished. Its two figures stand here
+as pending until the model bench runs in the sign-off.
+
+.. list-table:: Behavioural model
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+     - Run
+   * - Model's 99.9 % settling time against the transistors', worse edge
+     - at most 15 %
+     - pending
+     - model bench
+   * - Model's worst 99.9 % settling over the full code ramp
+     -
+     - pending
+     - model bench
+
+In the code-0 slot after the first test window, with the clock stopped and iso
+low, the pad sits within a fraction of an LSB of tap 0. These figures come from
+``signoff sim signoff/kimo.toml tester_code0 --corner C`` with the extracted
+buffer and a 10 pF pad load, read 3 to 3.5 us after iso falls, in LSB of the
+string's own end taps.
+
+.. list-table:: Tap 0 at the pad in the code-0 slot
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Pad against tap 0 (LSB)
+     - 0.035
+     - 0.157
+     - 0.226
+     - 0.0076
+
+Curves
+------
+
+The plots are made by ``make datasheet-plots``, which runs each bench again
+with ``signoff sim`` into ``build/datasheet`` and draws them with
+``tools/datasheet_plots.py``. Each one names its bench, corner and run.
+
+.. figure:: plots/settle.png
+
+   Full-scale edges at the far end, from a code edge and from a release after
+   sharing, at tt and ss_hot (settle bench, buffer extracted). The dot marks
+   entry into the 0.1 % band. The slowest edge is the release onto code 255 at
+   ss_hot, 1.81 us.
+
+.. figure:: plots/stability.png
+
+   Loop gain and phase of the buffer at code 128, tt, with the line and with
+   10 pF lumped at the pad (stability bench, buffer extracted). The phase
+   margin is 61.3 deg with the line and 73.1 deg with 10 pF.
+
+.. figure:: plots/linearity.png
+
+   INL and DNL against code at tt, end-point fit, with the specification's
+   limits dashed (linearity bench and its post script, buffer extracted). The
+   worst INL is 0.024 LSB and the worst DNL 0.002 LSB.
+
+.. figure:: plots/line.png
+
+   The line sequence at tt (line bench, buffer extracted). The upper panel shows
+   code, iso and cs at the channel's 1.8 V inputs, the lower one the near and
+   far end of the column and the neighbour's pad. The far-end error 2.5 us after
+   release is 0.027 LSB.
+
+.. figure:: layout.png
+
+   The drawn buffer core, about 80 by 69 um (layout/kimo_buffer.py).

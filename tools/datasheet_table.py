@@ -1,0 +1,238 @@
+#!/usr/bin/env python3
+"""Datasheet results table from the report of a whole signoff run of the channel."""
+
+import argparse
+import csv
+import json
+import math
+import re
+import shlex
+import sys
+import tomllib
+from pathlib import Path
+
+EXTRACTED = re.compile(r"^\* (\w+), extracted\b", re.MULTILINE)
+CELL = re.compile(r"^\* (\w+)\s*$", re.MULTILINE)
+TOLERANCE = 1e-6
+
+
+class TableError(Exception):
+    pass
+
+
+class Row:
+    """One row of the specification, with its values at every corner."""
+
+    def __init__(self, spec):
+        try:
+            self.name = spec["name"]
+            self.figure = spec["figure"]
+        except KeyError as error:
+            raise TableError(f"a row of the limits has no {error.args[0]}") from None
+        self.bench = self.figure.split(".")[0]
+        self.about = spec.get("about", self.name)
+        self.unit = spec.get("unit", "")
+        self.minimum = spec.get("min")
+        self.maximum = spec.get("max")
+        if (self.minimum is None) == (self.maximum is None):
+            raise TableError(f"row {self.name} needs exactly one of min and max")
+        self.stretch = bool(spec.get("stretch", False))
+        self.values = []
+
+    def limit(self):
+        bound = f"at least {number(self.minimum)}" if self.minimum is not None else f"at most {number(self.maximum)}"
+        return f"{bound} {self.unit}".strip()
+
+    def worse(self, value, than):
+        """True where value is worse than than, for this row's bound."""
+        return value < than if self.minimum is not None else value > than
+
+    def worst(self, values=None):
+        values = self.values if values is None else values
+        worst = None
+        for entry in values:
+            if worst is None or self.worse(entry["value"], worst["value"]):
+                worst = entry
+        return worst
+
+    def meets(self, value):
+        if self.minimum is not None:
+            return value >= self.minimum
+        return value <= self.maximum
+
+
+def number(value):
+    if value is None or (isinstance(value, float) and not math.isfinite(value)):
+        return ""
+    if value == 0:
+        return "0"
+    return f"{value:.4g}" if abs(value) >= 1e-3 else f"{value:.3g}"
+
+
+def read_limits(path):
+    try:
+        limits = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{path}: {error}") from None
+    corners = [corner.get("name") for corner in limits.get("corner", [])]
+    rows = [Row(spec) for spec in limits.get("spec", [])]
+    if not corners or not rows:
+        raise TableError(f"{path}: no corners or no rows")
+    return corners, rows
+
+
+def read_report(path):
+    try:
+        report = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise TableError(f"{path}: {error}") from None
+    except json.JSONDecodeError as error:
+        raise TableError(f"{path} is garbled: {error}") from None
+    if not isinstance(report, dict) or not isinstance(report.get("checks"), dict):
+        raise TableError(f"{path} holds no checks")
+    if report.get("verdict") == "PARTIAL" or "spec" in report.get("not_run", []):
+        raise TableError(f"{path} comes from a partial run (verdict {report.get('verdict')}), not a whole one")
+    spec = report["checks"].get("spec")
+    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
+        raise TableError(f"{path} has no spec check")
+    items = {}
+    for item in spec["items"]:
+        if not isinstance(item, dict) or "name" not in item or "status" not in item:
+            raise TableError(f"{path}: a spec item is garbled: {item!r}")
+        items[item["name"]] = item
+    return report, items
+
+
+def read_values(path, rows, corners):
+    by_name = {row.name: row for row in rows}
+    try:
+        with open(path, newline="") as table:
+            reader = csv.DictReader(table)
+            if reader.fieldnames is None or not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames):
+                raise TableError(f"{path} lacks the columns row, where, value, unit and netlist")
+            for number, line in enumerate(reader, 2):
+                row = by_name.get(line["row"])
+                if row is None:
+                    raise TableError(f"{path}: line {number} names row {line['row']!r}, which the limits lack")
+                try:
+                    value = float(line["value"])
+                except (TypeError, ValueError):
+                    raise TableError(f"{path}: line {number} holds no number: {line['value']!r}") from None
+                if not math.isfinite(value):
+                    raise TableError(f"{path}: line {number} holds {value}")
+                corner = (line["where"] or "").replace(",", " ").split(" ")[0]
+                if corner not in corners:
+                    raise TableError(f"{path}: line {number} is at {line['where']!r}, at no corner of the limits")
+                row.values.append({"value": value, "where": line["where"], "corner": corner, "netlist": line["netlist"]})
+    except OSError as error:
+        raise TableError(f"{path}: {error}") from None
+
+
+def source(run_folder, bench, netlists):
+    """Which blocks the bench simulated extracted, from the cells of its runs."""
+    kinds = set()
+    for cells in sorted((run_folder / "spec" / bench).glob("*/cells.spice")):
+        text = cells.read_text(errors="replace")
+        extracted = sorted(set(EXTRACTED.findall(text)))
+        everything = set(CELL.findall(text)) | set(extracted)
+        if not extracted:
+            kinds.add("schematic")
+        elif set(extracted) == everything:
+            kinds.add("extracted")
+        else:
+            kinds.add(f"{', '.join(extracted)} extracted, other blocks schematic")
+    if len(kinds) > 1:
+        raise TableError(f"the runs of bench {bench} simulated different netlists: {sorted(kinds)}")
+    if kinds:
+        return kinds.pop()
+    labels = {"layout": "extracted"}
+    return ", ".join(sorted({labels.get(netlist, netlist) for netlist in netlists}))
+
+
+def status(row, item, worst):
+    if row.stretch:
+        if worst is None:
+            return "not measured (stretch)"
+        return ("met" if row.meets(worst["value"]) else "missed") + " (stretch)"
+    if item is None:
+        raise TableError(f"the report has no spec item for row {row.name}")
+    if item["status"] == "pass":
+        if worst is None or not row.meets(worst["value"]):
+            raise TableError(f"the report passes row {row.name}, but its values do not meet {row.limit()}")
+        return "met"
+    if item.get("pending"):
+        return "pending" if worst is None else "missed, pending"
+    return "missed"
+
+
+def check_figure(report, row, worst):
+    """The worst found here must be the report's own figure for the row."""
+    figure = report.get("figures", {}).get(f"spec.{row.name}")
+    if worst is None or figure is None:
+        return
+    if not math.isclose(figure, worst["value"], rel_tol=TOLERANCE, abs_tol=1e-12):
+        raise TableError(f"row {row.name}: the report's figure {figure} is not the worst of its values, {worst['value']}")
+
+
+def build(report_path, limits_path):
+    report_path = Path(report_path)
+    run_folder = report_path.parent
+    corners, rows = read_limits(limits_path)
+    report, items = read_report(report_path)
+    read_values(run_folder / "spec" / "values.csv", rows, corners)
+    table = []
+    for row in rows:
+        worst = row.worst()
+        check_figure(report, row, worst)
+        at_corner = {corner: row.worst([entry for entry in row.values if entry["corner"] == corner]) for corner in corners}
+        table.append({
+            "row": row.about + (" (stretch)" if row.stretch and "stretch" not in row.about.lower() else ""),
+            "limit": row.limit(),
+            "corners": [number(at_corner[corner]["value"]) if at_corner[corner] else "" for corner in corners],
+            "worst": number(worst["value"]) if worst else "",
+            "where": worst["where"] if worst else "",
+            "status": status(row, items.get(row.name), worst),
+            "bench": row.bench,
+            "source": source(run_folder, row.bench, {entry["netlist"] for entry in row.values}) if worst else "",
+        })
+    return report, corners, table
+
+
+def cell(text):
+    return str(text).replace("\n", " ").replace("|", "/") or " "
+
+
+def render(report, corners, table, command):
+    header = ["Row", "Limit", *corners, "Worst", "Where", "Status", "Bench", "Source"]
+    lines = [
+        f".. Generated by `{command}`; do not edit.",
+        "",
+        f".. list-table:: Results of ``signoff run signoff/kimo.toml`` (signoff {report.get('version', '')}, verdict {report.get('verdict', '')})",
+        "   :header-rows: 1",
+        "",
+    ]
+    for entries in [header] + [[row["row"], row["limit"], *row["corners"], row["worst"], row["where"], row["status"], row["bench"], row["source"]] for row in table]:
+        lines.append(f"   * - {cell(entries[0])}")
+        lines.extend(f"     - {cell(entry)}" for entry in entries[1:])
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("report", help="report.json of a whole signoff run (build/signoff/kimo/report.json)")
+    parser.add_argument("out", help="the reST file to write (doc/datasheet_results.rst)")
+    parser.add_argument("--limits", default="signoff/kimo.limits.toml", help="the limits file that the run included")
+    arguments = parser.parse_args(argv)
+    command = " ".join(["python3 tools/datasheet_table.py", *map(shlex.quote, argv)])
+    try:
+        report, corners, table = build(arguments.report, arguments.limits)
+    except TableError as error:
+        print(f"datasheet_table: {error}", file=sys.stderr)
+        return 1
+    Path(arguments.out).write_text(render(report, corners, table, command))
+    print(f"wrote {arguments.out} with {len(table)} rows")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
