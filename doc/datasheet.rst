@@ -282,44 +282,12 @@ areas and estimated wire loads.
 
 .. include:: datasheet_results.rst
 
-The behavioural model (Verilog-A) is not finished. Its two figures stand here
-as pending until the model bench runs in the sign-off.
-
-.. list-table:: Behavioural model
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - Value
-     - Run
-   * - Model's 99.9 % settling time against the transistors', worse edge
-     - at most 15 %
-     - pending
-     - model bench
-   * - Model's worst 99.9 % settling over the full code ramp
-     -
-     - pending
-     - model bench
-
-In the code-0 slot after the first test window, with the clock stopped and iso
-low, the pad sits within a fraction of an LSB of tap 0. These figures come from
-``signoff sim signoff/kimo.toml tester_code0 --corner C`` with the extracted
-buffer and a 10 pF pad load, read 3 to 3.5 us after iso falls, in LSB of the
-string's own end taps.
-
-.. list-table:: Tap 0 at the pad in the code-0 slot
-   :header-rows: 1
-
-   * - Corner
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-   * - Pad against tap 0 (LSB)
-     - 0.035
-     - 0.157
-     - 0.226
-     - 0.0076
+The three model rows come from the model bench, which fits the Verilog-A
+channel (model/kimo_channel.va) at each corner from block runs of the same
+corner and compares it with the transistors on the settle stimulus
+(doc/model.rst). The tester_code0 row reads the pad in the code-0 slot after
+the first test window, with the clock stopped, iso low and a 10 pF pad load,
+3 to 3.5 us after iso falls, in LSB of the string's own end taps.
 
 Curves
 ------

@@ -221,3 +221,30 @@ bench also guesses every latch and sets a 1 Tohm shunt on each node, and
 holds its first tap for 1 ms so that the transient's start, which at ss_cold
 still takes the fallback, has settled before the first sample.
 
+
+The tester bench runs longer than five minutes
+----------------------------------------------
+
+The tester bench simulates the whole channel with the sequencer in d_cosim
+through both windows and the ramp between them. It took 857 s at ff_hot
+with a 10 MHz clock throughout (52 us of transient), against the plan's five
+minutes a bench. Half of that time went into the 256 code steps of the ramp,
+each of which costs the simulator about 45 time points at any clock rate, and
+a third into the 10 MHz clock edges of the two windows. Three attempts are
+recorded, all at ff_hot:
+
+1. The ramp clock raised to 250 MHz between the windows, and the truncation
+   tolerance set to 20 for the event-driven deck (the four strobe currents
+   agree with a run at 7 to five digits): 377 s on one core (``signoff sim``),
+   and 447 to 567 s in two CI runs with eight runs at a time. Kept.
+2. The test clock generated in the event domain, so that its edges cost no
+   analog time points: the Icarus co-simulation stopped with time-reversal
+   errors.
+   Dropped.
+3. Device bypass in ngspice, which skips the evaluation of devices whose
+   terminal voltages have not moved: faster, but the strobe currents moved by
+   up to 24 %, which a leakage read cannot accept. Dropped.
+
+The windows, strobes and force steps keep their 10 MHz clock, because the
+strobe guards of four clocks are part of what the bench tests. The time
+stands in signoff/pending.
