@@ -76,8 +76,9 @@ First review
      - breaks function after a legal tester sequence
      - A low test clears the synchroniser and the test state asynchronously; the
        release is synchronised.
-     - the d_cosim demonstration deck stops the clock and drops test; the logic
-       bench is not built yet and stands in signoff/pending.
+     - sequencer bench (``make sequencer-bench``, :doc:`sequencer`) drops test
+       with the clock stopped in each phase of the sequence and checks that
+       mission mode returns: @SEQ@.
 
 Second review
 -------------
@@ -104,8 +105,10 @@ Second review
      - quiescent current while isolated
      - MPFS and MNFS, driven by iso and iso_b, open the floating control inside
        kimo_buffer.
-     - tester bench prints iso_idd2_ua, the VDD2 current inside the first strobe:
-       5.3 uA at ff_hot; no bound yet, listed in signoff/pending.
+     - tester bench at ff_hot prints iso_idd2_ua, the VDD2 current inside the
+       first strobe, and the row of our own isolated_supply holds it to 8 uA:
+       @ISO_IDD2@. A scratch run of the tester bench on the schematic at ff_hot
+       with MPFS and MNFS held on read 14.1 uA, against 5.3 uA unchanged.
    * - 3
      - No row checked a full-scale step after release.
      - hides a settle miss
@@ -117,9 +120,8 @@ Second review
      - The test sequence never drove code 0 onto the column.
      - tester cannot measure tap 0
      - After the first window the sequencer steps codes 0 to 255 with iso low.
-     - the d_cosim demonstration deck checks the ramp; the logic bench that checks
-       every code with iso low, and a tester measurement of code 0, are not built
-       yet and stand in signoff/pending.
+     - sequencer bench checks every code 0 to 255 driven with iso low: @SEQ@.
+       tester_code0 bench reads tap 0 at the pad in the code-0 slot: @CODE0@.
 
 Review of the plan after the first landing
 ------------------------------------------
@@ -139,7 +141,7 @@ Review of the plan after the first landing
        it by 10 to 23 %.
      - breaks model agreement
      - The model gets a continuous dead-time state fitted on a release edge.
-     - not built yet: the model and its bench stand in signoff/pending.
+     - model bench, every corner: @MODEL8@
    * - 9
      - The drawn buffer's configuration lists it alone, but its stability deck
        needs the bias block and the share switch.
@@ -154,8 +156,8 @@ Review of the plan after the first landing
        holds code 0 for one clock with iso low first.
      - breaks the logic bench or the code-0 read
      - The plan now states the RTL's sequence.
-     - not built yet: the sequencer bench and the tester's code-0 deck stand
-       in signoff/pending.
+     - sequencer bench, whose reference model holds code 0 for one clock with
+       iso low before codes 1 to 255: @SEQ@. tester_code0 bench: @CODE0@.
    * - 11
      - The tester bench took 857 s at ff_hot, three times the 5-minute rule.
      - breaks the CI budget

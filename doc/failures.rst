@@ -167,11 +167,65 @@ sigma at code 0 (offset bench, tt, 30 samples, schematic).
 The string DAC settles slower than its budget
 ---------------------------------------------
 
-A tap settles to 0.1 LSB in about 253 ns for the worst step, 255 to 128, at
-ss_cold, against the 0.1 us the plan gave the tree (benches/blocks/rdac_check.sp).
-The tree hangs 2.7 pF on the 128 kOhm string, and even the smallest tree hangs
-1.2 pF. The whole channel still meets the settle row, since the DAC time
-overlaps the first part of the buffer's slew.
+At ss_cold with high resistors and capacitors (string 141.7 kOhm, 28.9 uA) a
+tap settles to 0.1 LSB in 292 ns for the worst step, 255 to 128, against the
+0.1 us the plan gives the tree (benches/blocks/rdac_check.sp run by signoff
+sim at the sign-off's ss_cold, schematic). ``make blocks`` reads 253 ns there,
+because its ss section keeps the passives nominal. The string and tree hang
+2.9 pF at code 128, 0.9 pF of it the string's own. Three changes to the tree
+were tried, each a scratch run of the same deck at ss_cold:
+
+1. The upper tree levels narrowed to 0.42 to 0.84 um: 281 ns, with the tree's
+   on-resistance at code 128 up from 28.3 to 39.2 kOhm. Dropped.
+2. A two-level decode: one minimum switch a tap onto one of 16 group buses,
+   one coarse switch a group bus onto the output, from two 5 V 4-to-16
+   decoders: 239 ns, 8.1 kOhm at code 128, and 864 transistors against 1020.
+   Dropped, since it misses the target.
+3. The same decode with 2 by 1.85 um units at the same 36 uA, which cuts the
+   string's own capacitance from 0.9 to 0.25 pF: 195 ns. In 30 mismatch draws
+   of the string alone at tt the worst INL rose from 0.15 to 0.35 LSB, and 9
+   draws missed the 0.25 LSB stretch row. Dropped.
+
+The string's resistance charging the tap's 0.21 pF load sets a floor: the
+present string with two bare switches and no tree settles in 126 ns, and
+250 ohm units, at twice the string current, still take 115 ns. The target
+stays unmet in signoff/pending. The channel meets its settle row because the
+DAC settles while the buffer is isolated and during the first part of its
+slew.
+
+Release to drive
+----------------
+
+While the buffer is isolated, MPISW holds pup at VDD2, so MP8 runs backwards
+and lifts the top Miller plate f2 to 4.47 V against its rest of about 3.9 V.
+At release the floating control lifts pdn first, the column moves 0.21 V the
+wrong way, and f2 must come back through 1.7 pF. The droop of vabn and vabp
+(about 0.6 V) matters less. Release to drive reads 0.224 us at ss_hot on the
+schematic (line bench, scratch run) and 0.219 us with the buffer extracted
+(CI run), against the plan's 0.2 us. Three attempts, each a scratch run of the
+line bench at ss_hot on the schematic:
+
+1. vabn and vabp held on their capacitors by opening each bias stack's diode
+   as well as its leg: 0.203 us, and the wrong-way step grew to 0.31 V.
+   Dropped.
+2. MP8's drain opened while isolated and f2 tied to f1: 0.085 us, but a rising
+   share step lifted f1, f2, x1 and y1 to 5.1 V, above VDD2 at 4.5 V, for
+   about 1 us. Dropped.
+3. MP8's drain opened and its current sunk, so that the cascode holds f2:
+   0.082 us, but f2 drifted about 1 V/us while isolated, so the figure depends
+   on the length of isolation. With f2 also tied to f1, the same hold on MN8
+   and g2, and sinks that stop a threshold from their rail
+   (doc/studies/release_hold.patch): 0.112 us rising and 0.032 us falling,
+   with a wrong-way step of 0.05 V. On the schematic at ss_hot the settle bench
+   read 1.60 us against 1.71 us, with the falling release 1.44 us against
+   1.11 us; the stability bench at ss_cold read 60.05 against 60.56 degrees,
+   and the quiescent bench at tt 25.53 uA, unchanged.
+
+The third change adds six devices and two nets to the drawn buffer, so it is
+not in the cell: the layout, its extraction, the tester bench (MP8's and MN8's
+currents then flow while isolated, which moves iso_idd2_ua) and the start-up
+bench must come with it. Release to drive stays in signoff/pending with its
+extracted figure.
 
 The start-up bench counted the hand-over
 ----------------------------------------

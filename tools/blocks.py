@@ -4,6 +4,9 @@
 Each deck holds its corner in its first .lib, .temp and supply .param lines;
 this script writes a copy of the deck for each corner into build/blocks/ and
 runs it there with one ngspice thread. It exits non-zero if any run fails.
+The kit's ss and ff sections keep resistors and capacitors nominal, so these
+corners are not the sign-off's ss_cold and ff_hot, whose passives are high
+and low.
 """
 
 import os
