@@ -21,6 +21,12 @@ slew only while the output stage is delivering several times its rest current.
         +-- cs/cs_b ------------------------------> [kimo_share] --------+--- nbr (neighbour column)
 ```
 
+The datasheet, doc/datasheet.rst, is written for a designer who integrates
+the channel. doc/model.rst describes the channel model and its fit,
+doc/sequencer.rst the sequencer and its bench, doc/flow.rst the sequencer's
+OpenROAD flow, doc/design_review.rst the reviews and the runs that answer
+them, and doc/failures.rst each design failure with its cause and fix.
+
 ## Blocks
 
 | Block | File | What it is |
@@ -33,6 +39,7 @@ slew only while the output stage is delivering several times its rest current.
 | kimo_share | cells/kimo_share.spice | 5 V transmission gate to the neighbour column |
 | kimo_channel | cells/kimo_channel.spice | the analog top: ten level shifters, sensor, DAC, bias, buffer and share switch |
 | kimo_sequencer | rtl/kimo_sequencer.sv | mission pass-through and the production test sequence |
+| kimo_channel (model) | model/kimo_channel.va | Verilog-A model of the channel for OpenVAF, fitted by the model bench at each corner |
 
 Devices are sized from the gm/ID, on-resistance and delay tables that
 tools/gmid.py builds from ngspice sweeps of the g5v0d10v5 devices (make
@@ -136,8 +143,10 @@ run pytest and then the whole sign-off of both configurations:
 
     make check
 
-CI runs `.ci/run`, which installs pytest, numpy and gdstk and calls `make
-check`. On this 8-core machine `make check` took 762 s (13 min) on a clean
+CI runs `.ci/run`, which checks that ngspice, Icarus, OpenVAF, Yosys,
+OpenROAD, KLayout, Magic, Netgen, signoff and the OpenROAD flow scripts
+(FLOW_HOME, with sky130hd) are present, installs pytest, numpy and gdstk, and
+calls `make check`. On this 8-core machine `make check` took 762 s (13 min) on a clean
 clone with an empty HOME; the verdicts were SIGNOFF PASS for kimo_buffer and
 SIGNOFF OPEN for kimo, with every failed item on the pending list and both
 planted faults caught. The benches took, each at one corner in that run
@@ -165,8 +174,10 @@ ss_cold and ff_hot), `make crossings` (each block's shortest bench at the
 crossings, about 50 minutes on 2 cores, results in doc/crossings.rst), `make
 linearity-agreement` (the linearity bench against the 256-point deck at tt,
 about 40 minutes), `make linearity-mismatch` (30 fixed-seed samples at tt,
-about 8 minutes on 2 cores), `make sequencer-reset-test` (Icarus reset check
-of the sequencer), `make sequencer-demo` (the sequencer through ngspice's
+about 8 minutes on 2 cores), `make sequencer-bench` (the sequencer's
+self-checking bench and reset test in Icarus, doc/sequencer.rst), `make flow`
+(the OpenROAD flow of the sequencer, doc/flow.rst), `make datasheet-plots`
+(the datasheet's plots from their own runs), `make sequencer-demo` (the sequencer through ngspice's
 d_cosim), `make study-paper-gating` (the 2021 paper's own auxiliary gating at
 ss_cold), `make doc/gmid.png` (needs matplotlib).
 
