@@ -3,6 +3,7 @@ kimo tester code 0: tap 0 read at the pad with the test clock stopped after the 
 .include ../cells/kimo_channel.spice
 .include lib/supplies.sp
 .include lib/sequencer.sp
+.include lib/buffer_start.sp
 .param vdd=5.5 vdd_logic=1.98
 
 * test clock, 10 MHz, stopped low after its 135th edge

@@ -56,8 +56,8 @@ First review
      - costs margin
      - kimo_bias opens the class-AB reference legs with series switches (MPBS1,
        MNBS2), and MIM capacitors slow the droop of vabn and vabp while cut; the
-       other bias lines are never cut. The Miller plates are not held yet.
-     - line bench prints release_to_drive_us at every corner. 0.16 to 0.23 us; ss_hot at 0.23 us is over the 0.2 us target and costs nothing on the function row (0.37 LSB worst).
+       other bias lines are never cut. The Miller plates are not held: three attempts are recorded in :doc:`failures` (Release to drive), and the best is kept as a study.
+     - line bench prints release_to_drive_us at every corner. 0.147 to 0.219 us with the buffer extracted; ss_hot at 0.219 us is over the plan's 0.2 us and stands in signoff/pending. The function row holds it: 0.32 LSB worst, at ss_hot, in the CI run of the model's landing.
    * - 5
      - A strobe that ends on the force step reads the edge current as leakage.
      - breaks leakage
@@ -78,7 +78,7 @@ First review
        release is synchronised.
      - sequencer bench (``make sequencer-bench``, :doc:`sequencer`) drops test
        with the clock stopped in each phase of the sequence and checks that
-       mission mode returns: @SEQ@.
+       mission mode returns: 0 mismatches over 355472 clocks and 722 sequences to done (seed 6b696d6f), and 0 unknown outputs over 258780 samples of the reset test, in the CI run of the model's landing (met).
 
 Second review
 -------------
@@ -107,7 +107,7 @@ Second review
        kimo_buffer.
      - tester bench at ff_hot prints iso_idd2_ua, the VDD2 current inside the
        first strobe, and the row of our own isolated_supply holds it to 8 uA:
-       @ISO_IDD2@. A scratch run of the tester bench on the schematic at ff_hot
+       5.46 uA at ff_hot in the CI run of the model's landing (met). A scratch run of the tester bench on the schematic at ff_hot
        with MPFS and MNFS held on read 14.1 uA, against 5.3 uA unchanged.
    * - 3
      - No row checked a full-scale step after release.
@@ -120,8 +120,8 @@ Second review
      - The test sequence never drove code 0 onto the column.
      - tester cannot measure tap 0
      - After the first window the sequencer steps codes 0 to 255 with iso low.
-     - sequencer bench checks every code 0 to 255 driven with iso low: @SEQ@.
-       tester_code0 bench reads tap 0 at the pad in the code-0 slot: @CODE0@.
+     - sequencer bench checks every code 0 to 255 driven with iso low: 0 mismatches over 355472 clocks and 722 sequences to done (seed 6b696d6f), and 0 unknown outputs over 258780 samples of the reset test, in the CI run of the model's landing (met).
+       tester_code0 bench reads tap 0 at the pad in the code-0 slot: 0.035, 0.157, 0.226 and 0.008 LSB at tt, ss_cold, ss_hot and ff_hot against 1 LSB, same CI run (met).
 
 Review of the plan after the first landing
 ------------------------------------------
@@ -141,7 +141,7 @@ Review of the plan after the first landing
        it by 10 to 23 %.
      - breaks model agreement
      - The model gets a continuous dead-time state fitted on a release edge.
-     - model bench, every corner: @MODEL8@
+     - model bench, every corner: settle_error_pct 6.8, 10.3, 11.2 and 8.7 % at tt, ss_cold, ss_hot and ff_hot against 15 % (met), in the CI run of the model's landing. The same fitted model with its dead times set to 1 ps misses the rising release by 13.5 to 20.7 %, against 0.5 to 4.1 % with them; the table is in :doc:`model`.
    * - 9
      - The drawn buffer's configuration lists it alone, but its stability deck
        needs the bias block and the share switch.
@@ -157,7 +157,7 @@ Review of the plan after the first landing
      - breaks the logic bench or the code-0 read
      - The plan now states the RTL's sequence.
      - sequencer bench, whose reference model holds code 0 for one clock with
-       iso low before codes 1 to 255: @SEQ@. tester_code0 bench: @CODE0@.
+       iso low before codes 1 to 255: 0 mismatches over 355472 clocks and 722 sequences to done (seed 6b696d6f), and 0 unknown outputs over 258780 samples of the reset test, in the CI run of the model's landing (met). tester_code0 bench: 0.035, 0.157, 0.226 and 0.008 LSB at tt, ss_cold, ss_hot and ff_hot against 1 LSB, same CI run (met).
    * - 11
      - The tester bench took 857 s at ff_hot, three times the 5-minute rule.
      - breaks the CI budget

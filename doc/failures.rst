@@ -275,6 +275,13 @@ bench also guesses every latch and sets a 1 Tohm shunt on each node, and
 holds its first tap for 1 ms so that the transient's start, which at ss_cold
 still takes the fallback, has settled before the first sample.
 
+In the first CI run of the model's landing signoff noted the fallback again
+at ss_cold, for the linearity bench (above) and for the tester_code0 bench,
+which did not include the starting guess. It now does: scratch runs of
+``signoff sim`` at ss_cold found the operating point directly and read
+0.1574 LSB, as the run with the fallback did (0.1574 LSB), and tt and ss_hot
+read the same as before (0.0354 and 0.2264 LSB).
+
 
 The tester bench runs longer than five minutes
 ----------------------------------------------
@@ -290,7 +297,7 @@ recorded, all at ff_hot:
 1. The ramp clock raised to 250 MHz between the windows, and the truncation
    tolerance set to 20 for the event-driven deck (the four strobe currents
    agree with a run at 7 to five digits): 377 s on one core (``signoff sim``),
-   and 447 to 567 s in two CI runs with eight runs at a time. Kept.
+   and 392 to 567 s in three CI runs with eight runs at a time. Kept.
 2. The test clock generated in the event domain, so that its edges cost no
    analog time points: the Icarus co-simulation stopped with time-reversal
    errors.

@@ -117,7 +117,64 @@ dead time and 1.1 us to linear settling, so slewing has 1.0 us.
 Results
 -------
 
-@RESULTS@
+Figures of the CI run of ``.ci/run`` on a clean clone of this landing
+(``signoff run signoff/kimo.toml``, model bench at each corner; the
+transistors are the extracted buffer with the other blocks as schematics):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - transistors, code rise / fall (us)
+     - 1.496 / 1.255
+     - 1.462 / 1.106
+     - 1.681 / 1.369
+     - 1.536 / 1.367
+   * - model, code rise / fall (us)
+     - 1.417 / 1.319
+     - 1.311 / 1.147
+     - 1.578 / 1.429
+     - 1.479 / 1.421
+   * - transistors, release rise / fall (us)
+     - 1.579 / 1.173
+     - 1.521 / 1.035
+     - 1.807 / 1.230
+     - 1.654 / 1.262
+   * - model, release rise / fall (us)
+     - 1.544 / 1.252
+     - 1.459 / 1.042
+     - 1.769 / 1.368
+     - 1.646 / 1.372
+   * - ``settle_error_pct`` (limit 15 %)
+     - 6.8
+     - 10.3
+     - 11.2
+     - 8.7
+   * - ``ramp_settle_us`` (limit 2.5 us)
+     - 1.544
+     - 1.458
+     - 1.768
+     - 1.645
+   * - ``slew_vus``, rise / fall (limit 4.6 V/us)
+     - 6.10 / 7.15
+     - 5.39 / 6.91
+     - 5.10 / 6.24
+     - 6.86 / 7.52
+   * - ``dead_tau_rise`` / ``dead_tau_fall`` (ns)
+     - 196 / 0.01
+     - 256 / 0.10
+     - 258 / 0.02
+     - 220 / 0.10
+
+The worst edge is the falling release at ss_hot, where the model is 11.2 %
+slow; at ss_cold it is the rising code edge, 10.3 % fast. The ramp's worst
+settling is at code 255 at every corner. The fitted falling dead time is under
+0.1 ns at every corner: the falling release needs none.
 
 Release dead time
 -----------------
@@ -129,7 +186,44 @@ the boost comes on at once from the isolated state. The bench also runs the
 fitted model with both dead times set to 1 ps and prints the release edges'
 errors, which shows what the enable state buys.
 
-@DEAD_TIME@
+The same CI run, the rising and falling release edges of the fitted model
+against the same model with both dead times set to 1 ps:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 16
+
+   * - Release edge, model error against the transistors
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - rising, with the dead-time state
+     - -2.2 %
+     - -4.1 %
+     - -2.1 %
+     - -0.5 %
+   * - rising, without dead time
+     - -14.5 %
+     - -20.7 %
+     - -16.1 %
+     - -13.5 %
+   * - falling, with the dead-time state
+     - +6.8 %
+     - +0.7 %
+     - +11.2 %
+     - +8.7 %
+   * - falling, without dead time
+     - +6.8 %
+     - +0.7 %
+     - +11.2 %
+     - +8.7 %
+
+Without the dead-time state the rising release alone would miss the 15 % limit
+at ss_cold and ss_hot, and come within 1.5 points of it at the other two. The
+falling release is unchanged, since its fitted dead time is already under 0.1
+ns; what is left on it is the boost starting at once from the isolated state,
+which the model follows only in part.
 
 Planted fault
 -------------
@@ -141,7 +235,9 @@ that the model bench extracts, and the ``[[fault]]`` entry holds it to failing
 ``model_slew``. A scratch run of the model bench on a patched copy at ss_hot
 gave 3.01 V/us rising and 3.99 V/us falling (5.10 and 6.24 V/us without the
 patch), with ``ramp_settle_us`` at 2.51 us and ``settle_error_pct`` at 8.4 %:
-the model still follows the slower transistors.
+the model still follows the slower transistors. In the CI run of this landing
+signoff's faults check applied the patch and read ``model_slew`` from 3.01 to
+4.00 V/us over the four corners, so the fault is caught at all four.
 
 Running it
 ----------

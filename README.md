@@ -83,7 +83,24 @@ signoff/kimo.toml` (tt, ss_cold, ss_hot, ff_hot).
 | Start-up to 1 LSB | 10 us | 1.84 us | ss_hot | startup | buffer extracted | met |
 | Unsafe time at power-up | 0 ns | 0 ns | every corner | startup | buffer extracted | met |
 | kimo_buffer: DRC (KLayout, Magic), LVS | 0 errors, match | 0, 0, match | | signoff drc, lvs | layout | met |
-| Model agreement, logic bench, reset test, flow | | | | | | not built, pending |
+| Model's settling against the transistors' | 15 % | 11.2 % | ss_hot | model | model against buffer extracted | met |
+| Model's worst settling over the code ramp (own row) | 2.5 us | 1.77 us | ss_hot | model | model fitted on buffer extracted | met |
+| Slew that the model bench extracts (own row) | at least 4.6 V/us | 5.10 V/us | ss_hot | model | buffer extracted | met |
+| Sequencer bench, mismatches | 0 | 0 | RTL | sequencer | RTL in Icarus | met |
+| Reset test, unknown outputs | 0 | 0 | RTL | sequencer | RTL in Icarus | met |
+| Routed sequencer, router and antenna violations | 0 | 0 | sky130hd | flow | routed layout | met |
+| Routed sequencer, worst setup and hold slack | at least 0 ns | 0.211 ns | fast, hold | flow | routed layout | met |
+| Pad against tap 0 in the code-0 test slot | 1 LSB | 0.226 LSB | ss_hot | tester_code0 | buffer extracted | met |
+| VDD2 current while isolated (own row) | 8 uA | 5.46 uA | ff_hot | tester | buffer extracted | met |
+
+signoff labels the rows of its SPICE benches "met on the schematic", while
+each of those benches simulates the extracted buffer (cells.spice in every
+run folder holds it); the Source column says what was simulated. The rows
+marked own are the project's, in signoff/kimo.toml: the isolated supply bound
+holds the fix of the second review's finding 2, and the two model rows hold the
+ramp to the settle row's 2.5 us and the slew to what the settle budget leaves
+(doc/model.rst). The datasheet (doc/datasheet.rst) gives every row at every
+corner.
 
 The offset row is judged on the extracted buffer, whose drivers and pairs
 are simulated finger by finger with a mismatch draw each. The schematic gives
@@ -97,7 +114,6 @@ before the layout key was set). The figures that no row holds:
 | far-end overshoot rising / falling (%) | 1.0 / 1.8 | 0.8 / 2.2 | 1.3 / 1.9 | 1.9 / 1.6 | settle |
 | release to drive (us) | 0.165 | 0.147 | 0.219 | 0.178 | line |
 | shared level at the far end (V) | 2.45 to 2.56 | 2.20 to 2.31 | 2.20 to 2.31 | 2.70 to 2.81 | line |
-| VDD2 current while isolated (uA) | | | | 5.46 | tester |
 
 The overshoot is above the plan's 1 %, release to drive above its 0.2 us at
 ss_hot, and both stand in signoff/pending with their attempts in
