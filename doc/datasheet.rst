@@ -273,12 +273,17 @@ any code to measure it.
 Results
 -------
 
-The table comes from the report of a whole ``signoff run signoff/kimo.toml``.
+The table comes from the report of the whole ``signoff run signoff/kimo.toml``
+in the CI run of this landing on a clean clone, which ended in SIGNOFF PASS.
 Each corner column holds the worst value at that corner over the row's points
 (code, load, mismatch samples), and Where gives the corner and point of the
 worst. The buffer core is simulated from its extracted layout (capacitance
 only) in every bench, and the other blocks from their schematics with junction
-areas and estimated wire loads.
+areas and estimated wire loads. signoff's own table calls these rows "met on the
+schematic"; the Source column here reads which blocks each run simulated
+extracted from the run's own netlist. The sequencer and flow rows run at no
+corner: the first simulates the RTL, the second times the routed sequencer at
+its own slow and fast corners.
 
 .. include:: datasheet_results.rst
 
@@ -287,14 +292,79 @@ channel (model/kimo_channel.va) at each corner from block runs of the same
 corner and compares it with the transistors on the settle stimulus
 (doc/model.rst). The tester_code0 row reads the pad in the code-0 slot after
 the first test window, with the clock stopped, iso low and a 10 pF pad load,
-3 to 3.5 us after iso falls, in LSB of the string's own end taps.
+3 to 3.5 us after iso falls, in LSB of the string's own end taps. Its 1 LSB
+bound, the bound of 8 uA on the VDD2 current while isolated and the two
+model rows on the ramp's settling and the slew are the project's own rows in
+signoff/kimo.toml; the other rows are the specification's.
+
+Figures outside the rows
+------------------------
+
+These figures come from the same CI run and hold no row of the
+specification. The plan that the channel was designed to sets targets on
+three of them, which are missed and stand in signoff/pending, with the
+attempts at each in doc/failures.rst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Bench
+     - Plan's target
+   * - Slew rising / falling (V/us)
+     - 6.1 / 7.2
+     - 5.4 / 6.9
+     - 5.1 / 6.3
+     - 6.9 / 7.6
+     - settle
+     -
+   * - Near-end overshoot rising / falling (%)
+     - 1.8 / 2.6
+     - 1.7 / 3.3
+     - 1.8 / 2.4
+     - 2.6 / 2.1
+     - settle
+     - 1 %, missed
+   * - Far-end overshoot rising / falling (%)
+     - 1.0 / 1.8
+     - 0.8 / 2.2
+     - 1.3 / 1.9
+     - 1.9 / 1.6
+     - settle
+     - 1 %, missed
+   * - Release to drive (us)
+     - 0.165
+     - 0.147
+     - 0.219
+     - 0.178
+     - line
+     - 0.2 us, missed at ss_hot
+   * - Shared level at the far end (V)
+     - 2.45 to 2.56
+     - 2.20 to 2.31
+     - 2.20 to 2.31
+     - 2.70 to 2.81
+     - line
+     -
+
+The string and tree settle to 0.1 LSB in 292 ns for the worst step at
+ss_cold with high resistors and capacitors (block deck
+benches/blocks/rdac_check.sp, schematic, run by ``signoff sim``), against the
+plan's 0.1 us. The settle and line rows hold with it, because the tap settles
+while the column is isolated.
 
 Curves
 ------
 
 The plots are made by ``make datasheet-plots``, which runs each bench again
 with ``signoff sim`` into ``build/datasheet`` and draws them with
-``tools/datasheet_plots.py``. Each one names its bench, corner and run.
+``tools/datasheet_plots.py``. Each one names its bench, corner and run. The
+figures in the captions come from those runs and are the same, to the digits
+given, as the CI run that made the results table.
 
 .. figure:: plots/settle.png
 

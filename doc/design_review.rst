@@ -236,9 +236,11 @@ Review of the landed design
      - Linearity from one operating point of the string and one quasi-static
        sweep of the buffer through its 256 taps; the tester's ramp between the
        windows runs on a faster clock.
-     - bench times in the README: linearity 58 to 199 s a corner; the tester
-       bench 447 s at ff_hot in the CI run (1118 s before), still over five
-       minutes and listed in signoff/pending. Agreement with the 256-point deck
+     - bench times in the README: linearity 58 to 199 s a corner and the
+       tester bench 447 s at ff_hot in the CI run of that landing (1118 s
+       before); in the CI run of the model's landing 34 to 117 s and 308 s.
+       The tester bench is still over five minutes and listed in
+       signoff/pending. Agreement with the 256-point deck
        in doc/linearity.rst.
    * - 7
      - A test applied the fault patch, which signoff's fault check does.

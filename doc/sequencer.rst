@@ -158,7 +158,8 @@ after a fixed count of clocks, and each has a limit in clock periods of
 simulated time that ends it without a summary if the stimulus stalls.
 
 These figures are from the RTL in Icarus Verilog 13.0, run by ``signoff sim
-signoff/kimo.toml sequencer`` on one core (21 s in all).
+signoff/kimo.toml sequencer`` on one core (21 s in all). The CI run of the
+model's landing printed the same two lines.
 
 ===================== ======= ===================================================
 Figure                Result  Run

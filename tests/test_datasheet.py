@@ -126,6 +126,76 @@ def test_row_without_a_report_item_fails(tmp_path):
         datasheet_table.build(folder / "report.json", LIMITS)
 
 
+CONFIG = CASES / "datasheet_config"
+
+
+def add_own_slew(folder, rise_first):
+    """Values and a report item for the configuration's own row, unequal, in either order."""
+    values = folder / "spec" / "values.csv"
+    pairs = [("tt", "6.1"), ("ss_hot", "5.1")]
+    if not rise_first:
+        pairs.reverse()
+    values.write_text(values.read_text() + "".join(f"own_slew,{corner},{value},V/us,schematic\n" for corner, value in pairs))
+    report = json.loads((folder / "report.json").read_text())
+    report["checks"]["spec"]["items"].append({"name": "own_slew", "status": "pass", "text": "5.1 V/us (at least 4.6)"})
+    report["figures"]["spec.own_slew"] = 5.1
+    (folder / "report.json").write_text(json.dumps(report))
+
+
+@pytest.mark.parametrize("rise_first", [True, False])
+def test_configuration_adds_its_own_rows_to_the_included_ones(tmp_path, rise_first):
+    folder = copy_case(tmp_path)
+    add_own_slew(folder, rise_first)
+    _, corners, rows = datasheet_table.build(folder / "report.json", CONFIG / "kimo.toml")
+    assert corners == ["tt", "ss_hot"]
+    rows = {row["row"]: row for row in rows}
+    assert "Settling at the far end" in rows
+    own = rows["Own slew row"]
+    assert own["worst"] == "5.1" and own["where"] == "ss_hot" and own["status"] == "met"
+    assert own["limit"] == "at least 4.6 V/us"
+
+
+def test_own_row_values_fail_against_the_limits_alone(tmp_path):
+    folder = copy_case(tmp_path)
+    add_own_slew(folder, True)
+    with pytest.raises(datasheet_table.TableError, match="which the limits lack"):
+        datasheet_table.build(folder / "report.json", LIMITS)
+
+
+@pytest.mark.parametrize("config, message", [
+    ("repeated.toml", "rows named twice: settle"),
+    ("missing.toml", "No such file"),
+])
+def test_bad_configuration_fails(config, message):
+    with pytest.raises(datasheet_table.TableError, match=message):
+        datasheet_table.build(CASES / "datasheet_run" / "report.json", CONFIG / config)
+
+
+def add_logic(folder, netlists):
+    values = folder / "spec" / "values.csv"
+    values.write_text(values.read_text() + "".join(f"logic_bench,{corner},0.0,,{netlist}\n" for corner, netlist in netlists))
+    report = json.loads((folder / "report.json").read_text())
+    report["checks"]["spec"]["items"].append({"name": "logic_bench", "status": "pass", "text": "0 (at most 0) at tt"})
+    (folder / "report.json").write_text(json.dumps(report))
+
+
+def test_row_at_no_corner_names_what_ran(tmp_path):
+    folder = copy_case(tmp_path)
+    add_logic(folder, [("tt", "configured")])
+    _, _, rows = datasheet_table.build(folder / "report.json", CONFIG / "logic.toml")
+    logic = {row["row"]: row for row in rows}["Sequencer mismatches"]
+    assert logic["corners"] == ["", ""]
+    assert logic["worst"] == "0" and logic["where"] == "no corner"
+    assert logic["source"] == "RTL in Icarus" and logic["status"] == "met"
+
+
+def test_row_mixing_no_corner_and_corners_fails(tmp_path):
+    folder = copy_case(tmp_path)
+    add_logic(folder, [("tt", "configured"), ("ss_hot", "schematic")])
+    with pytest.raises(datasheet_table.TableError, match="mixes values at no corner"):
+        datasheet_table.build(folder / "report.json", CONFIG / "logic.toml")
+
+
 # plot inputs
 
 import datasheet_plots  # noqa: E402

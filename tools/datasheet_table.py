@@ -15,6 +15,14 @@ EXTRACTED = re.compile(r"^\* (\w+), extracted\b", re.MULTILINE)
 CELL = re.compile(r"^\* (\w+)\s*$", re.MULTILINE)
 TOLERANCE = 1e-6
 
+# Benches that simulate no corner (signoff labels their values "configured"),
+# and what they run instead of a SPICE netlist.
+NO_CORNER = "configured"
+NO_CORNER_SOURCES = {
+    "sequencer": "RTL in Icarus",
+    "flow": "routed sequencer, sky130hd, its own slow and fast corners",
+}
+
 
 class TableError(Exception):
     pass
@@ -69,15 +77,36 @@ def number(value):
     return f"{value:.4g}" if abs(value) >= 1e-3 else f"{value:.3g}"
 
 
-def read_limits(path):
+def load_toml(path):
     try:
-        limits = tomllib.loads(Path(path).read_text())
+        return tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise TableError(f"{path}: {error}") from None
-    corners = [corner.get("name") for corner in limits.get("corner", [])]
-    rows = [Row(spec) for spec in limits.get("spec", [])]
+
+
+def read_limits(path):
+    """Corners and rows of a limits file, or of a configuration and the files it includes.
+
+    An include is named from the project's root, the folder above the
+    configuration's own folder, as signoff reads it."""
+    data = load_toml(path)
+    includes = data.get("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+    root = Path(path).resolve().parent.parent
+    specs, corners = [], []
+    for include in includes:
+        included = load_toml(root / include)
+        corners += included.get("corner", [])
+        specs += included.get("spec", [])
+    corners = [corner.get("name") for corner in corners + data.get("corner", [])]
+    rows = [Row(spec) for spec in specs + data.get("spec", [])]
     if not corners or not rows:
         raise TableError(f"{path}: no corners or no rows")
+    names = [row.name for row in rows]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise TableError(f"{path}: rows named twice: {', '.join(repeated)}")
     return corners, rows
 
 
@@ -184,16 +213,28 @@ def build(report_path, limits_path):
     for row in rows:
         worst = row.worst()
         check_figure(report, row, worst)
+        netlists = {entry["netlist"] for entry in row.values}
+        if NO_CORNER in netlists and len(netlists) > 1:
+            raise TableError(f"row {row.name} mixes values at no corner with values at corners")
+        no_corner = netlists == {NO_CORNER}
         at_corner = {corner: row.worst([entry for entry in row.values if entry["corner"] == corner]) for corner in corners}
+        if no_corner:
+            at_corner = dict.fromkeys(corners)
+        if not worst:
+            where, origin = "", ""
+        elif no_corner:
+            where, origin = "no corner", NO_CORNER_SOURCES.get(row.bench, "the bench's own, no corner")
+        else:
+            where, origin = worst["where"], source(run_folder, row.bench, netlists)
         table.append({
             "row": row.about + (" (stretch)" if row.stretch and "stretch" not in row.about.lower() else ""),
             "limit": row.limit(),
             "corners": [number(at_corner[corner]["value"]) if at_corner[corner] else "" for corner in corners],
             "worst": number(worst["value"]) if worst else "",
-            "where": worst["where"] if worst else "",
+            "where": where,
             "status": status(row, items.get(row.name), worst),
             "bench": row.bench,
-            "source": source(run_folder, row.bench, {entry["netlist"] for entry in row.values}) if worst else "",
+            "source": origin,
         })
     return report, corners, table
 
@@ -221,7 +262,8 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("report", help="report.json of a whole signoff run (build/signoff/kimo/report.json)")
     parser.add_argument("out", help="the reST file to write (doc/datasheet_results.rst)")
-    parser.add_argument("--limits", default="signoff/kimo.limits.toml", help="the limits file that the run included")
+    parser.add_argument("--limits", default="signoff/kimo.toml",
+                        help="the configuration of the run, whose include is followed, or a limits file")
     arguments = parser.parse_args(argv)
     command = " ".join(["python3 tools/datasheet_table.py", *map(shlex.quote, argv)])
     try:

@@ -1,0 +1,2 @@
+# Configuration for the datasheet table's tests: its include does not exist.
+include = "no_such_limits.toml"

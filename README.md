@@ -86,21 +86,21 @@ signoff/kimo.toml` (tt, ss_cold, ss_hot, ff_hot).
 | Model's settling against the transistors' | 15 % | 11.2 % | ss_hot | model | model against buffer extracted | met |
 | Model's worst settling over the code ramp (own row) | 2.5 us | 1.77 us | ss_hot | model | model fitted on buffer extracted | met |
 | Slew that the model bench extracts (own row) | at least 4.6 V/us | 5.10 V/us | ss_hot | model | buffer extracted | met |
-| Sequencer bench, mismatches | 0 | 0 | RTL | sequencer | RTL in Icarus | met |
-| Reset test, unknown outputs | 0 | 0 | RTL | sequencer | RTL in Icarus | met |
-| Routed sequencer, router and antenna violations | 0 | 0 | sky130hd | flow | routed layout | met |
-| Routed sequencer, worst setup and hold slack | at least 0 ns | 0.211 ns | fast, hold | flow | routed layout | met |
-| Pad against tap 0 in the code-0 test slot | 1 LSB | 0.226 LSB | ss_hot | tester_code0 | buffer extracted | met |
+| Sequencer bench, mismatches | 0 | 0 | no corner | sequencer | RTL in Icarus | met |
+| Reset test, unknown outputs | 0 | 0 | no corner | sequencer | RTL in Icarus | met |
+| Routed sequencer, router and antenna violations | 0 | 0 | no corner | flow | routed layout | met |
+| Routed sequencer, worst setup and hold slack | at least 0 ns | 0.211 ns | fast corner, hold | flow | routed layout (sky130hd) | met |
+| Pad against tap 0 in the code-0 test slot (own row) | 1 LSB | 0.226 LSB | ss_hot | tester_code0 | buffer extracted | met |
 | VDD2 current while isolated (own row) | 8 uA | 5.46 uA | ff_hot | tester | buffer extracted | met |
 
 signoff labels the rows of its SPICE benches "met on the schematic", while
-each of those benches simulates the extracted buffer (cells.spice in every
-run folder holds it); the Source column says what was simulated. The rows
-marked own are the project's, in signoff/kimo.toml: the isolated supply bound
-holds the fix of the second review's finding 2, and the two model rows hold the
-ramp to the settle row's 2.5 us and the slew to what the settle budget leaves
-(doc/model.rst). The datasheet (doc/datasheet.rst) gives every row at every
-corner.
+each of those benches simulates the extracted buffer (cells.spice in every run
+folder holds it); the Source column says what was simulated. The rows marked
+own are the project's, in signoff/kimo.toml: the isolated supply bound holds
+the fix of the second review's finding 2, the code-0 read is held to the line
+sequence's 1 LSB, and the two model rows hold the ramp to the settle row's 2.5
+us and the slew to what the settle budget leaves (doc/model.rst). The
+datasheet (doc/datasheet.rst) gives every row at every corner.
 
 The offset row is judged on the extracted buffer, whose drivers and pairs
 are simulated finger by finger with a mismatch draw each. The schematic gives
@@ -115,9 +115,12 @@ before the layout key was set). The figures that no row holds:
 | release to drive (us) | 0.165 | 0.147 | 0.219 | 0.178 | line |
 | shared level at the far end (V) | 2.45 to 2.56 | 2.20 to 2.31 | 2.20 to 2.31 | 2.70 to 2.81 | line |
 
-The overshoot is above the plan's 1 %, release to drive above its 0.2 us at
-ss_hot, and both stand in signoff/pending with their attempts in
-doc/failures.rst. The crossings of the specification's ranges (skewed
+Four targets of the plan are missed and stand in signoff/pending, each with
+its best figure and its attempts in doc/failures.rst: the overshoot is above
+the plan's 1 %; release to drive is above its 0.2 us at ss_hot; the string DAC
+settles in 292 ns against 0.1 us (block deck, ss_cold, schematic), which the
+settle row absorbs because the tap settles while the column is isolated; and
+the tester bench takes more than five minutes. The crossings of the specification's ranges (skewed
 processes, both supply ends, passives against transistors) are recorded in
 doc/crossings.rst: no limit is missed there, and the worst phase margin of
 the extracted buffer is 53.6 deg at ss cold with VDD2 at 5.5 V. Linearity
@@ -136,7 +139,9 @@ drivers are rows of 1 um (PMOS) and 0.5 um (NMOS) fingers with the copy
 fingers and switches at the row ends, each well has its guard ring, and the
 Miller capacitors are one MIM band. signoff gives an area of 5520 um2 (about
 80 by 69 um) and 839 fF of extracted wiring capacitance, of which 253 fF is
-the n-well to the substrate.
+the n-well to the substrate. Its DRC runs the kit's rule decks without the
+density and antenna rules, which signoff runs only where a cell asks for them
+(density) or not at all (antenna); neither was run on the buffer.
 
 ## Sign-off
 
@@ -144,8 +149,10 @@ The project needs `signoff`, the sign-off tool on this machine's PATH (read
 `signoff help`). It runs every bench at every corner and holds each figure to
 the specification's locked limits in signoff/kimo.limits.toml and
 signoff/kimo_buffer.limits.toml. Only a last line of SIGNOFF PASS is signed
-off. The drawn buffer's configuration ends in SIGNOFF PASS; the channel's
-ends in SIGNOFF OPEN while rows stand in signoff/pending.
+off. Both configurations end in SIGNOFF PASS in the CI run of this landing.
+signoff/pending holds four targets of the plan that are missed (below); they
+are the project's own rows, which signoff does not judge, and CI prints them
+after the sign-off.
 
 ## Use
 
@@ -162,28 +169,33 @@ run pytest and then the whole sign-off of both configurations:
 CI runs `.ci/run`, which checks that ngspice, Icarus, OpenVAF, Yosys,
 OpenROAD, KLayout, Magic, Netgen, signoff and the OpenROAD flow scripts
 (FLOW_HOME, with sky130hd) are present, installs pytest, numpy and gdstk, and
-calls `make check`. On this 8-core machine `make check` took 762 s (13 min) on a clean
-clone with an empty HOME; the verdicts were SIGNOFF PASS for kimo_buffer and
-SIGNOFF OPEN for kimo, with every failed item on the pending list and both
-planted faults caught. The benches took, each at one corner in that run
-(eight runs at a time):
+calls `make check`, then prints signoff/pending. On this 8-core machine `make
+check` took 577 s (under 10 min) on a clean clone of this landing with an
+empty HOME; both configurations ended in SIGNOFF PASS, and the four planted
+faults were caught (share_gates by function_typical, strobe_late by
+logic_bench, bias_reference by model_slew, layout_fold_short by the buffer's
+LVS). Each bench's time below is from the first to the last file that its run
+wrote in that run, eight runs at a time:
 
 | Bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| linearity | 58 s | 199 s | 58 s | 66 s |
-| offset (each sample) | 2 s | | | |
-| settle | 92 s | 102 s | 90 s | 99 s |
-| stability (each case) | 4 s | 4 s | 4 s | 4 s |
-| tester | | | | 447 s |
-| quiescent | 27 s | | | |
-| line | 195 s | 203 s | 180 s | 182 s |
-| startup | 147 s | 139 s | 119 s | 112 s |
-| kimo_buffer, all its checks | 22 s | | | |
+| linearity | 35 s | 117 s | 38 s | 34 s |
+| offset (each sample) | 0.5 to 1.2 s | | | |
+| settle | 57 s | 58 s | 53 s | 57 s |
+| stability (each case) | 0.7 to 2.8 s | | | |
+| tester | | | | 308 s |
+| tester_code0 | 72 s | 60 s | 62 s | 58 s |
+| quiescent | 19 s | | | |
+| line | 109 s | 115 s | 112 s | 100 s |
+| startup | 97 s | 87 s | 77 s | 81 s |
+| model | 87 s | 98 s | 85 s | 84 s |
+| sequencer (no corner) | 15 s | | | |
+| flow (its own slow and fast corners) | 71 s | | | |
+| kimo_buffer, all its checks | 14 s | | | |
 
-A second run of `.ci/run` on a clean clone of the final commit took 865 s,
-with the same figures and verdicts; the tester bench took 567 s there. It is
-over the 5 minutes a bench that the plan allows, and stands in
-signoff/pending.
+The spec check of the channel took 355 s and its fault check 172 s. The
+tester bench took 308 s here and 392 to 567 s in three earlier CI runs, over
+the 5 minutes a bench that the plan allows; it stands in signoff/pending.
 
 Other targets: `make blocks` (the block check decks in benches/blocks at tt,
 ss_cold and ff_hot), `make crossings` (each block's shortest bench at the
