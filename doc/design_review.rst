@@ -238,7 +238,7 @@ Review of the landed design
        windows runs on a faster clock.
      - bench times in the README: linearity 58 to 199 s a corner and the
        tester bench 447 s at ff_hot in the CI run of that landing (1118 s
-       before); in the CI run of the model's landing 34 to 117 s and 308 s.
+       before); in the last CI run of the model's landing 30 to 105 s and 320 s.
        The tester bench is still over five minutes and listed in
        signoff/pending. Agreement with the 256-point deck
        in doc/linearity.rst.

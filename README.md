@@ -170,31 +170,32 @@ CI runs `.ci/run`, which checks that ngspice, Icarus, OpenVAF, Yosys,
 OpenROAD, KLayout, Magic, Netgen, signoff and the OpenROAD flow scripts
 (FLOW_HOME, with sky130hd) are present, installs pytest, numpy and gdstk, and
 calls `make check`, then prints signoff/pending. On this 8-core machine `make
-check` took 577 s (under 10 min) on a clean clone of this landing with an
-empty HOME; both configurations ended in SIGNOFF PASS, and the four planted
-faults were caught (share_gates by function_typical, strobe_late by
-logic_bench, bias_reference by model_slew, layout_fold_short by the buffer's
-LVS). Each bench's time below is from the first to the last file that its run
-wrote in that run, eight runs at a time:
+check` took 592 s (under 10 min) on a clean clone of this landing with an
+empty HOME (only documents and the pending list's wording changed after it);
+both configurations ended in SIGNOFF PASS, and the four planted faults were
+caught (share_gates by function_typical, strobe_late by logic_bench,
+bias_reference by model_slew, layout_fold_short by the buffer's LVS). Each
+bench's time below is from the first to the last file that its run wrote in
+that run, eight runs at a time:
 
 | Bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| linearity | 35 s | 117 s | 38 s | 34 s |
-| offset (each sample) | 0.5 to 1.2 s | | | |
-| settle | 57 s | 58 s | 53 s | 57 s |
-| stability (each case) | 0.7 to 2.8 s | | | |
-| tester | | | | 308 s |
-| tester_code0 | 72 s | 60 s | 62 s | 58 s |
-| quiescent | 19 s | | | |
-| line | 109 s | 115 s | 112 s | 100 s |
-| startup | 97 s | 87 s | 77 s | 81 s |
-| model | 87 s | 98 s | 85 s | 84 s |
-| sequencer (no corner) | 15 s | | | |
-| flow (its own slow and fast corners) | 71 s | | | |
-| kimo_buffer, all its checks | 14 s | | | |
+| linearity | 33 s | 105 s | 33 s | 30 s |
+| offset (each sample) | 0.5 to 0.9 s | | | |
+| settle | 57 s | 62 s | 51 s | 48 s |
+| stability (each case) | 0.6 to 2.0 s | | | |
+| tester | | | | 320 s |
+| tester_code0 | 67 s | 66 s | 62 s | 57 s |
+| quiescent | 17 s | | | |
+| line | 113 s | 130 s | 100 s | 119 s |
+| startup | 91 s | 82 s | 75 s | 87 s |
+| model | 80 s | 95 s | 85 s | 84 s |
+| sequencer (no corner) | 14 s | | | |
+| flow (its own slow and fast corners) | 70 s | | | |
+| kimo_buffer, all its checks | 13 s | | | |
 
-The spec check of the channel took 355 s and its fault check 172 s. The
-tester bench took 308 s here and 392 to 567 s in three earlier CI runs, over
+The spec check of the channel took 363 s and its fault check 182 s. The
+tester bench took 320 s here and 308 to 567 s in four earlier CI runs, over
 the 5 minutes a bench that the plan allows; it stands in signoff/pending.
 
 Other targets: `make blocks` (the block check decks in benches/blocks at tt,
