@@ -158,7 +158,10 @@ def read_values(path, rows, corners):
 
 
 def source(run_folder, bench, netlists):
-    """Which blocks the bench simulated extracted, from the cells of its runs."""
+    """Which blocks the bench simulated extracted, from the cells of its runs,
+    or what a bench at no corner runs instead."""
+    if netlists == {NO_CORNER}:
+        return NO_CORNER_SOURCES.get(bench, "the bench's own, no corner")
     kinds = set()
     for cells in sorted((run_folder / "spec" / bench).glob("*/cells.spice")):
         text = cells.read_text(errors="replace")
@@ -217,15 +220,11 @@ def build(report_path, limits_path):
         if NO_CORNER in netlists and len(netlists) > 1:
             raise TableError(f"row {row.name} mixes values at no corner with values at corners")
         no_corner = netlists == {NO_CORNER}
-        at_corner = {corner: row.worst([entry for entry in row.values if entry["corner"] == corner]) for corner in corners}
         if no_corner:
             at_corner = dict.fromkeys(corners)
-        if not worst:
-            where, origin = "", ""
-        elif no_corner:
-            where, origin = "no corner", NO_CORNER_SOURCES.get(row.bench, "the bench's own, no corner")
         else:
-            where, origin = worst["where"], source(run_folder, row.bench, netlists)
+            at_corner = {corner: row.worst([entry for entry in row.values if entry["corner"] == corner]) for corner in corners}
+        where = ("no corner" if no_corner else worst["where"]) if worst else ""
         table.append({
             "row": row.about + (" (stretch)" if row.stretch and "stretch" not in row.about.lower() else ""),
             "limit": row.limit(),
@@ -234,7 +233,7 @@ def build(report_path, limits_path):
             "where": where,
             "status": status(row, items.get(row.name), worst),
             "bench": row.bench,
-            "source": origin,
+            "source": source(run_folder, row.bench, netlists) if worst else "",
         })
     return report, corners, table
 
