@@ -3,6 +3,7 @@ kimo tester: isolated output leakage read through the sequencer's strobes
 .include ../cells/kimo_channel.spice
 .include lib/supplies.sp
 .include lib/sequencer.sp
+.include lib/tester_fixture.sp
 .param vdd=5.5 vdd_logic=1.98
 
 * test clock, 10 MHz in the windows; test rises at 0.5 us, so the first window
@@ -17,21 +18,6 @@ kimo tester: isolated output leakage read through the sequencer's strobes
 Vclk_window1 clk clk_ramp pulse(0 {vdd_logic} 50n 0.2n 0.2n 49.8n 100n 135)
 Vclk_ramp clk_ramp clk_window2 pulse(0 {vdd_logic} 13.55u 0.2n 0.2n {ramp_period / 2 - 0.2n} {ramp_period} 256)
 Vclk_window2 clk_window2 0 pulse(0 {vdd_logic} {window2 + 100n} 0.2n 0.2n 49.8n 100n 131)
-Vrst rst_n 0 pwl(0 0 20n 0 20.2n {vdd_logic})
-Vtest test 0 pwl(0 0 0.5u 0 0.5002u {vdd_logic})
-Vcode code_in0 0 0
-Rcode1 code_in0 code_in1 1
-Rcode2 code_in0 code_in2 1
-Rcode3 code_in0 code_in3 1
-Rcode4 code_in0 code_in4 1
-Rcode5 code_in0 code_in5 1
-Rcode6 code_in0 code_in6 1
-Rcode7 code_in0 code_in7 1
-Viso_in iso_in 0 0
-Vcs_in cs_in 0 0
-
-xchannel code0 code1 code2 code3 code4 code5 code6 code7 iso cs out nbr vrefh vrefl ibias vdd vdd2 0 kimo_channel
-Cpad out 0 10p
 
 * neighbour held at the rail opposite the force, the worst case for the
 * open share switch
@@ -41,9 +27,6 @@ Rnbr nbr_src nbr 1k
 * force: 0 V for the first half of each window and VDD2 for the second,
 * through 1 kohm, switched in while the sequencer isolates the channel
 Vforce force_src 0 pwl(0 0 7.05u 0 7.0502u {vdd} {window2 - 50n} {vdd} {window2 - 49.8n} 0 {window2 + 6.4u} 0 {window2 + 6.4002u} {vdd})
-Rforce force_src force 1k
-Sforce force out siso 0 tester_switch
-.model tester_switch sw vt={vdd_logic / 2} vh=0.1 ron=1 roff=1e12
 
 .tran 20n {window2 + 13.15u}
 .control

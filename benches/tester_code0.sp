@@ -3,6 +3,7 @@ kimo tester code 0: tap 0 read at the pad with the test clock stopped after the 
 .include ../cells/kimo_channel.spice
 .include lib/supplies.sp
 .include lib/sequencer.sp
+.include lib/tester_fixture.sp
 .include lib/buffer_start.sp
 .param vdd=5.5 vdd_logic=1.98
 
@@ -12,21 +13,6 @@ kimo tester code 0: tap 0 read at the pad with the test clock stopped after the 
 * held, and the next edge would step the code to 1, so the clock stops there
 * and the channel drives tap 0 onto the pad for the rest of the run.
 Vclk clk 0 pulse(0 {vdd_logic} 50n 0.2n 0.2n 49.8n 100n 135)
-Vrst rst_n 0 pwl(0 0 20n 0 20.2n {vdd_logic})
-Vtest test 0 pwl(0 0 0.5u 0 0.5002u {vdd_logic})
-Vcode code_in0 0 0
-Rcode1 code_in0 code_in1 1
-Rcode2 code_in0 code_in2 1
-Rcode3 code_in0 code_in3 1
-Rcode4 code_in0 code_in4 1
-Rcode5 code_in0 code_in5 1
-Rcode6 code_in0 code_in6 1
-Rcode7 code_in0 code_in7 1
-Viso_in iso_in 0 0
-Vcs_in cs_in 0 0
-
-xchannel code0 code1 code2 code3 code4 code5 code6 code7 iso cs out nbr vrefh vrefl ibias vdd vdd2 0 kimo_channel
-Cpad out 0 10p
 
 * neighbour at the rail opposite the force, as in the leakage bench
 Vnbr nbr_src 0 pwl(0 {vdd} 7.05u {vdd} 7.0502u 0)
@@ -36,9 +22,6 @@ Rnbr nbr_src nbr 1k
 * first half of the window and VDD2 for the second, so the buffer starts
 * its drive to tap 0 from the far rail
 Vforce force_src 0 pwl(0 0 7.05u 0 7.0502u {vdd})
-Rforce force_src force 1k
-Sforce force out siso 0 tester_switch
-.model tester_switch sw vt={vdd_logic / 2} vh=0.1 ron=1 roff=1e12
 
 .tran 20n 17u
 .control
