@@ -238,9 +238,9 @@ Review of the landed design
        windows runs on a faster clock.
      - bench times in the README: linearity 58 to 199 s a corner and the
        tester bench 447 s at ff_hot in the CI run of that landing (1118 s
-       before); in the last CI run of the model's landing 30 to 105 s and 320 s.
-       The tester bench is still over five minutes and listed in
-       signoff/pending. Agreement with the 256-point deck
+       before); in the last CI run of the model's landing 28 to 93 s and 263 s.
+       The tester bench was over five minutes in five of six CI runs and is
+       listed in signoff/pending. Agreement with the 256-point deck
        in doc/linearity.rst.
    * - 7
      - A test applied the fault patch, which signoff's fault check does.

@@ -297,8 +297,8 @@ recorded, all at ff_hot:
 1. The ramp clock raised to 250 MHz between the windows, and the truncation
    tolerance set to 20 for the event-driven deck (the four strobe currents
    agree with a run at 7 to five digits): 377 s on one core (``signoff sim``),
-   and 308 to 567 s in five CI runs with eight runs at a time (320 s in the
-   latest). Kept.
+   and 263 to 567 s in six CI runs with eight runs at a time (263 s in the
+   latest, over five minutes in the other five). Kept.
 2. The test clock generated in the event domain, so that its edges cost no
    analog time points: the Icarus co-simulation stopped with time-reversal
    errors.

@@ -64,7 +64,7 @@ Results
 The figures come from the routed layout (final database with OpenRCX
 parasitics) in ``signoff sim signoff/kimo.toml flow``, which took 92 s on two
 cores (``NUM_CORES`` is 2). ``make flow`` gives the same figures, and so did
-the flow bench in the CI run of the model's landing (70 to 74 s in its three CI runs).
+the flow bench in the CI run of the model's landing (70 to 74 s in its four CI runs).
 
 ========================= ============
 Figure                    Value

@@ -120,12 +120,13 @@ its best figure and its attempts in doc/failures.rst: the overshoot is above
 the plan's 1 %; release to drive is above its 0.2 us at ss_hot; the string DAC
 settles in 292 ns against 0.1 us (block deck, ss_cold, schematic), which the
 settle row absorbs because the tap settles while the column is isolated; and
-the tester bench takes more than five minutes. The crossings of the specification's ranges (skewed
-processes, both supply ends, passives against transistors) are recorded in
-doc/crossings.rst: no limit is missed there, and the worst phase margin of
-the extracted buffer is 53.6 deg at ss cold with VDD2 at 5.5 V. Linearity
-over 30 mismatch samples at tt (`make linearity-mismatch`) and the fast
-linearity bench's agreement with the 256-point deck are in doc/linearity.rst.
+the tester bench took more than five minutes in five of six CI runs. The
+crossings of the specification's ranges (skewed processes, both supply ends,
+passives against transistors) are recorded in doc/crossings.rst: no limit is
+missed there, and the worst phase margin of the extracted buffer is 53.6 deg
+at ss cold with VDD2 at 5.5 V. Linearity over 30 mismatch samples at tt (`make
+linearity-mismatch`) and the fast linearity bench's agreement with the
+256-point deck are in doc/linearity.rst.
 
 ## Layout
 
@@ -170,7 +171,7 @@ CI runs `.ci/run`, which checks that ngspice, Icarus, OpenVAF, Yosys,
 OpenROAD, KLayout, Magic, Netgen, signoff and the OpenROAD flow scripts
 (FLOW_HOME, with sky130hd) are present, installs pytest, numpy and gdstk, and
 calls `make check`, then prints signoff/pending. On this 8-core machine `make
-check` took 592 s (under 10 min) on a clean clone of this landing with an
+check` took 512 s (under 9 min) on a clean clone of this landing with an
 empty HOME (only documents and the pending list's wording changed after it);
 both configurations ended in SIGNOFF PASS, and the four planted faults were
 caught (share_gates by function_typical, strobe_late by logic_bench,
@@ -180,22 +181,22 @@ that run, eight runs at a time:
 
 | Bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| linearity | 33 s | 105 s | 33 s | 30 s |
+| linearity | 30 s | 93 s | 30 s | 28 s |
 | offset (each sample) | 0.5 to 0.9 s | | | |
-| settle | 57 s | 62 s | 51 s | 48 s |
-| stability (each case) | 0.6 to 2.0 s | | | |
-| tester | | | | 320 s |
-| tester_code0 | 67 s | 66 s | 62 s | 57 s |
-| quiescent | 17 s | | | |
-| line | 113 s | 130 s | 100 s | 119 s |
-| startup | 91 s | 82 s | 75 s | 87 s |
-| model | 80 s | 95 s | 85 s | 84 s |
+| settle | 41 s | 44 s | 40 s | 42 s |
+| stability (each case) | 0.5 to 1.9 s | | | |
+| tester | | | | 263 s |
+| tester_code0 | 63 s | 65 s | 59 s | 58 s |
+| quiescent | 11 s | | | |
+| line | 99 s | 107 s | 95 s | 90 s |
+| startup | 82 s | 69 s | 69 s | 70 s |
+| model | 83 s | 85 s | 76 s | 75 s |
 | sequencer (no corner) | 14 s | | | |
-| flow (its own slow and fast corners) | 70 s | | | |
-| kimo_buffer, all its checks | 13 s | | | |
+| flow (its own slow and fast corners) | 71 s | | | |
+| kimo_buffer, all its checks | 14 s | | | |
 
-The spec check of the channel took 363 s and its fault check 182 s. The
-tester bench took 320 s here and 308 to 567 s in four earlier CI runs, over
+The spec check of the channel took 303 s and its fault check 161 s. The
+tester bench took 263 s here, but 308 to 567 s in five earlier CI runs, over
 the 5 minutes a bench that the plan allows; it stands in signoff/pending.
 
 Other targets: `make blocks` (the block check decks in benches/blocks at tt,
