@@ -21,8 +21,8 @@ XMP7 x1 vbpc f1 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 p
 XMP8 pup vbpc f2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cascode, gm/ID 15
 
 * bottom summing sources
-XMN5 g1 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2 uA, 64 um2 for offset, gm/ID under the L=8 table's 6.7
-XMN6 g2 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2 uA, 64 um2 for offset, gm/ID under the L=8 table's 6.7
+XMN5 g1 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2 uA, 64 um2 for offset, gm/ID 4
+XMN6 g2 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2 uA, 64 um2 for offset, gm/ID 4
 XMN7 y1 vbnc g1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cascode, gm/ID 14
 XMN8 pdn vbnc g2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cascode, gm/ID 14
 
@@ -32,9 +32,12 @@ XMN8 pdn vbnc g2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 p
 XMGC1 g1 g1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ off at 0.4 V rest, matches XMGC2
 XMGC2 g2 g2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ about 1 V at 12 uA
 
-* floating current source
-XMP9 y1 vabp x1 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ replica of MP10
-XMN9 x1 vabn y1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ replica of MN10
+* summing branches' link
+* MN9 passes the left branch's current from x1 to y1 and sets y1 a gate-source
+* drop below vabn, near pdn's level, so MN7 and MN8 work at about the same
+* drain voltage. A PMOS beside it with its gate on vabp would sit with its
+* source at x1, half a volt below MP10's, and never conduct.
+XMN9 x1 vabn y1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ MN10's size
 
 * floating class-AB control
 * MPFS and MNFS open the control during isolation, because the rails on pup and
@@ -62,7 +65,7 @@ XMPL xr vbp vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=9 l=4 nf=1 ad=2.61 as=2.61 
 XMPC na pup xr vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ one MPD1 finger, 0.25 uA at rest
 XMNTH na vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.8 uA threshold, three rest copies
 XMNAD na na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ takes the excess
-XMNT1A csn na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 nf=10 ad=0.725 as=0.87 pd=7.9 ps=9.48   $ times 10, 25 uA at the limit
+XMNT1A csn na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 nf=10 ad=0.725 as=0.87 pd=7.9 ps=9.48   $ times 10, 14.5 uA at the limit
 
 * top fold sources follow the boost, so its common-mode part cannot latch the stage
 XMNT1B pc na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 nf=10 ad=0.725 as=0.87 pd=7.9 ps=9.48   $ equal to MNT1A
@@ -81,7 +84,7 @@ XMNL yf vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd
 XMNC pa pdn yf vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ one MND1 finger, 0.25 uA at rest
 XMPTH pa vbp vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 0.5 uA threshold, two rest copies, fast onset
 XMPAD pa pa vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ takes the excess
-XMPT1A csp pa vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48   $ times 10, 25 uA at the limit
+XMPT1A csp pa vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48   $ times 10, 15 uA at the limit
 
 * bottom fold sources follow the boost
 XMPT1B nc pa vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48   $ equal to MPT1A

@@ -24,7 +24,6 @@ DEVICES = {
     "MN6": ("n", 4, 16, 2, "g2", "vbn", "vss"),
     "MN7": ("n", 2, 1, 1, "y1", "vbnc", "g1"),
     "MN8": ("n", 2, 1, 1, "pdn", "vbnc", "g2"),
-    "MP9": ("p", 4, 2, 1, "y1", "vabp", "x1"),
     "MN9": ("n", 2, 2, 1, "x1", "vabn", "y1"),
     "MPFS": ("p", 2, 0.5, 1, "ft", "iso", "pup"),
     "MP10": ("p", 4, 2, 1, "fb", "vabp", "ft"),
@@ -75,7 +74,7 @@ DUMMY_L = 1
 # rows from the bottom up: a name, islands of fingers split by |, where D is a dummy, then the
 # nets of the m2 tracks above the row (sources and drains) and below it (gates)
 PMOS_ROWS = [
-    ("mirror_a", "MP9 MP7 | MP5 MP6 | MP8", ["y1", "f1", "vdd2", "f2", "pup"], ["vabp", "x1", "vbpc"]),
+    ("mirror_a", "MP7 | MP5 MP6 | MP8", ["f1", "vdd2", "f2", "pup"], ["x1", "vbpc"]),
     ("mirror_b", "MP6 MP5 | MP10 | MPFS | MPF1C MPF1C MPF1C MPF1C MPF1C", ["f2", "vdd2", "f1", "fb", "ft", "pup", "m1"], ["x1", "vabp", "iso"]),
     ("pdrive_a", "MPD1 " * 24 + "| MPC", ["vdd2", "out", "na", "xr"], ["pup"]),
     ("pdrive_b", "MPD1 " * 24 + "| MPISW", ["out", "vdd2"], ["pup", "iso_b"]),
@@ -104,7 +103,7 @@ NMOS_ROWS = [
 STRAPS = {
     "p": {
         "f2": 36.2, "g1": 36.2, "x1": 35.5, "ft": 35.5, "iso_b": 35.5, "pa": 35.5, "f1": 34.8, "nc": 34.8, "inn": 34.8,
-        "y1": 34.1, "fb": 34.1, "na": 34.1, "pc": 34.1, "inp": 34.1, "iso": 33.4, "g2": 33.4, "out": 32.7,
+        "fb": 34.1, "na": 34.1, "pc": 34.1, "inp": 34.1, "iso": 33.4, "g2": 33.4, "out": 32.7,
         "vabp": 32.0, "m1": 32.0, "pup": 31.3, "csp": 31.3, "xr": 30.6,
     },
     "n": {
@@ -116,7 +115,7 @@ STRAPS = {
 
 # m4 bridges between the columns' straps, at y (um) above the rings' lower edge
 BRIDGES = {
-    "x1": 5.17, "y1": 6.06, "ft": 12.51, "fb": 13.26, "iso_b": 14.01, "iso": 14.76, "out": 19.67, "na": 20.98,
+    "x1": 5.17, "ft": 12.51, "fb": 13.26, "iso_b": 14.01, "iso": 14.76, "out": 19.67, "na": 20.98,
     "pa": 21.73, "f1": 22.48, "pc": 25.32, "nc": 26.07, "f2": 30.34, "inn": 32.04, "inp": 32.79, "g1": 33.54,
     "g2": 34.29,
 }
