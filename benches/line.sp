@@ -1,9 +1,12 @@
 kimo line: isolate, share, release and drive alternating full-scale codes
+* signoff adds the corner's models, temperature, seed, vdd and vdd_logic, and
+* the library's cells (cells.spice; the buffer extracted from its layout unless
+* run with --schematic).
 
 .include ../cells/kimo_channel.spice
 .include lib/panel.sp
+.include lib/supplies.sp
 .include lib/sequencer.sp
-.param vdd=5 vdd_logic=1.8
 
 * supplies, references and bias current from zero
 * The run starts with every supply at 0 V, where the operating point is
@@ -11,9 +14,9 @@ kimo line: isolate, share, release and drive alternating full-scale codes
 * operating point at full supply has every latch and the class-AB loop to
 * place at once, and ngspice then settles it only by its transient fallback.
 * The first line is not measured.
-Vdd2 vdd2 0 pwl(0 0 1u {vdd})
+Vdd2 vdd2 0 pwl(0 0 1u {vdd2})
 Vdd vdd 0 pwl(0 0 1u {vdd_logic})
-Vrefh vrefh 0 pwl(0 0 1u {vdd - 0.2})
+Vrefh vrefh 0 pwl(0 0 1u {vdd2 - 0.2})
 Vrefl vrefl 0 pwl(0 0 1u 0.2)
 Bibias ibias 0 I = 1u * min(1, max(v(ibias), 0) / 0.3)
 
@@ -81,6 +84,19 @@ while line < 5
 end
 let release_to_drive_us = release_worst * 1e6
 print error_lsb release_to_drive_us
+
+* static error at the far end, over the line's last 0.2 us (from 2.55 us
+* after release, when the settling residue is far below 0.1 mV), apart from
+* the settling error above
+meas tran static0_a avg v(far) from=8.95u to=9.15u
+meas tran static255_a avg v(far) from=13.95u to=14.15u
+meas tran static0_b avg v(far) from=18.95u to=19.15u
+meas tran static255_b avg v(far) from=23.95u to=24.15u
+let static_error_code0_mv = 1000 * max(abs(static0_a - level0), abs(static0_b - level0))
+let static_error_code255_mv = 1000 * max(abs(static255_a - level255), abs(static255_b - level255))
+let static_signed_code0_mv = 1000 * (static0_b - level0)
+let static_signed_code255_mv = 1000 * (static255_b - level255)
+print static_error_code0_mv static_error_code255_mv static_signed_code0_mv static_signed_code255_mv
 
 * waveforms for the datasheet
 set wr_singlescale

@@ -1,11 +1,14 @@
 kimo linearity: far-end voltage at every code, from the string's operating point and a buffer sweep through its taps
+* signoff adds the corner's models, temperature, seed, vdd and vdd_logic, and
+* the library's cells (cells.spice; the buffer extracted from its layout unless
+* run with --schematic).
 
 .include ../cells/kimo_channel.spice
 .include lib/panel.sp
 .include lib/supplies.sp
+.include lib/steady_supplies.sp
 .include lib/code_inputs.sp
 .include lib/buffer_start.sp
-.param vdd=5 vdd_logic=1.8
 
 * No DC current flows in the switch tree, so each tap equals its string node.
 * One operating point of the channel gives all 256 taps, and a second buffer,
@@ -32,16 +35,16 @@ Rchannel_nbr nsrc channel_nbr 1k
 * at ss_cold falls back to ngspice's transient start, which leaves latches
 * unsettled. The shunt carries 5 pA at most, far below any current here.
 .option rshunt=1e12
-.nodeset v(xchannel.xls0.lat)=0 v(xchannel.xls0.lat_b)={vdd}
-.nodeset v(xchannel.xls1.lat)=0 v(xchannel.xls1.lat_b)={vdd}
-.nodeset v(xchannel.xls2.lat)=0 v(xchannel.xls2.lat_b)={vdd}
-.nodeset v(xchannel.xls3.lat)=0 v(xchannel.xls3.lat_b)={vdd}
-.nodeset v(xchannel.xls4.lat)=0 v(xchannel.xls4.lat_b)={vdd}
-.nodeset v(xchannel.xls5.lat)=0 v(xchannel.xls5.lat_b)={vdd}
-.nodeset v(xchannel.xls6.lat)=0 v(xchannel.xls6.lat_b)={vdd}
-.nodeset v(xchannel.xls7.lat)=0 v(xchannel.xls7.lat_b)={vdd}
-.nodeset v(xchannel.xls_iso.lat)=0 v(xchannel.xls_iso.lat_b)={vdd}
-.nodeset v(xchannel.xls_cs.lat)=0 v(xchannel.xls_cs.lat_b)={vdd}
+.nodeset v(xchannel.xls0.lat)=0 v(xchannel.xls0.lat_b)={vdd2}
+.nodeset v(xchannel.xls1.lat)=0 v(xchannel.xls1.lat_b)={vdd2}
+.nodeset v(xchannel.xls2.lat)=0 v(xchannel.xls2.lat_b)={vdd2}
+.nodeset v(xchannel.xls3.lat)=0 v(xchannel.xls3.lat_b)={vdd2}
+.nodeset v(xchannel.xls4.lat)=0 v(xchannel.xls4.lat_b)={vdd2}
+.nodeset v(xchannel.xls5.lat)=0 v(xchannel.xls5.lat_b)={vdd2}
+.nodeset v(xchannel.xls6.lat)=0 v(xchannel.xls6.lat_b)={vdd2}
+.nodeset v(xchannel.xls7.lat)=0 v(xchannel.xls7.lat_b)={vdd2}
+.nodeset v(xchannel.xls_iso.lat)=0 v(xchannel.xls_iso.lat_b)={vdd2}
+.nodeset v(xchannel.xls_cs.lat)=0 v(xchannel.xls_cs.lat_b)={vdd2}
 
 * buffer at the tap voltages, line and neighbour
 Vtap tap_source 0 pwl(0 0 1 0)
@@ -53,12 +56,12 @@ Rcs_h cs_h 0 2k
 Rcs_hb vdd2 cs_hb 2k
 xbias ibias_buffer iso_h iso_hb vbn vbnc vbpc vabn vabp vdd2 0 kimo_bias
 xbuffer tap out out iso_h iso_hb vbn vbnc ibias_buffer vbpc vabn vabp vdd2 0 kimo_buffer
-.nodeset v(xbuffer.pup)={vdd - 1.05} v(xbuffer.pdn)=0.85  $ as lib/buffer_start.sp
+.nodeset v(xbuffer.pup)={vdd2 - 1.05} v(xbuffer.pdn)=0.85  $ as lib/buffer_start.sp
 xshare out nbr cs_h cs_hb vdd2 0 kimo_share
 xline out far panel_line
 xneighbour nbr nfar panel_line
 Rneighbour nsrc nbr 1k
-Vneighbour nsrc 0 {vdd / 2}
+Vneighbour nsrc 0 {vdd2 / 2}
 
 .control
 * vectors made before the first analysis stay readable after it

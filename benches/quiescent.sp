@@ -1,11 +1,14 @@
 kimo quiescent: VDD2 current at code 128, iso and cs low
+* signoff adds the corner's models, temperature, seed, vdd and vdd_logic, and
+* the library's cells (cells.spice; the buffer extracted from its layout unless
+* run with --schematic).
 
 .include ../cells/kimo_channel.spice
 .include lib/panel.sp
 .include lib/supplies.sp
+.include lib/steady_supplies.sp
 .include lib/code_inputs.sp
 .include lib/buffer_start.sp
-.param vdd=5 vdd_logic=1.8
 
 * code 128
 Vk0 k0 0 0
@@ -23,7 +26,7 @@ xchannel code0 code1 code2 code3 code4 code5 code6 code7 iso cs out nbr vrefh vr
 xline out far panel_line
 xneighbour nbr nfar panel_line
 Rneighbour nsrc nbr 1k
-Vneighbour nsrc 0 {vdd / 2}
+Vneighbour nsrc 0 {vdd2 / 2}
 
 * A transient, not an operating point, so every latch has settled from a
 * real start. The string's current flows in vrefh and vrefl, not in vdd2.

@@ -1,18 +1,22 @@
 kimo stability: loop gain of the buffer, broken at inn
+* signoff adds the corner's models, temperature, seed, vdd and vdd_logic, and
+* the library's cells (cells.spice; the buffer extracted from its layout unless
+* run with --schematic).
 
 * The bias block and the share switch are included here, so that the drawn
 * buffer's own configuration can list it alone.
 .include lib/panel.sp
+.include lib/supplies.sp
 .include ../cells/kimo_bias.spice
 .include ../cells/kimo_share.spice
-.param vdd=5 code=128 lumped=0
-Vdd2 vdd2 0 {vdd}
-Vin inp 0 {0.2 + code * (vdd - 0.4) / 255}
+.param code=128 lumped=0
+Vdd2 vdd2 0 {vdd2}
+Vin inp 0 {0.2 + code * (vdd2 - 0.4) / 255}
 Ibias ibias 0 1u
 Viso iso 0 0
-Visob iso_b 0 {vdd}
+Visob iso_b 0 {vdd2}
 Vcs cs 0 0
-Vcsb cs_b 0 {vdd}
+Vcsb cs_b 0 {vdd2}
 
 xbias ibias iso iso_b vbn vbnc vbpc vabn vabp vdd2 0 kimo_bias
 xbuffer inp inn out iso iso_b vbn vbnc ibias vbpc vabn vabp vdd2 0 kimo_buffer
@@ -34,8 +38,8 @@ Clumped out 0 {lumped * 10p + 1f}
 * gates near their rest. From zero, ngspice's gmin and source stepping find no
 * operating point for some extracted netlists, and its transient fallback can't
 * settle through the loop break.
-.nodeset v(out)={0.2 + code * (vdd - 0.4) / 255} v(inn)={0.2 + code * (vdd - 0.4) / 255}
-.nodeset v(xbuffer.pup)={vdd - 1.05} v(xbuffer.pdn)=0.85
+.nodeset v(out)={0.2 + code * (vdd2 - 0.4) / 255} v(inn)={0.2 + code * (vdd2 - 0.4) / 255}
+.nodeset v(xbuffer.pup)={vdd2 - 1.05} v(xbuffer.pdn)=0.85
 .option itl1=1000
 
 .ac dec 50 1k 1g

@@ -1,14 +1,18 @@
 kimo startup: VDD2 first, then VDD, code 128, latches started in each state
+* signoff adds the corner's models, temperature, seed, vdd and vdd_logic, and
+* the library's cells (cells.spice; the buffer extracted from its layout unless
+* run with --schematic).
 
 .include ../cells/kimo_channel.spice
 .include lib/panel.sp
+.include lib/supplies.sp
 .include lib/code_inputs.sp
-.param vdd=5 vdd_logic=1.8 start=0
+.param start=0
 
 * VDD2 over 10 us with VDD at 0 V, then VDD over 5 us
-Vdd2 vdd2 0 pwl(0 0 10u {vdd})
+Vdd2 vdd2 0 pwl(0 0 10u {vdd2})
 Vdd vdd 0 pwl(0 0 10u 0 15u {vdd_logic})
-Vrefh vrefh 0 pwl(0 0 10u {vdd - 0.2})
+Vrefh vrefh 0 pwl(0 0 10u {vdd2 - 0.2})
 Vrefl vrefl 0 pwl(0 0 10u 0.2)
 * The reference sink gives way below 0.3 V, as a transistor sink would.
 Bibias ibias 0 I = 1u * min(1, max(v(ibias), 0) / 0.3)
@@ -30,7 +34,7 @@ xchannel code0 code1 code2 code3 code4 code5 code6 code7 iso cs out nbr vrefh vr
 xline out far panel_line
 xneighbour nbr nfar panel_line
 Rneighbour nsrc nbr 1k
-Vneighbour nsrc 0 pwl(0 0 10u {vdd - 0.2})
+Vneighbour nsrc 0 pwl(0 0 10u {vdd2 - 0.2})
 
 * every latch starts with lat above lat_b (start = 0) or below it (start = 1)
 .ic v(xchannel.xls0.lat)={0.2 * (1 - start)} v(xchannel.xls0.lat_b)={0.2 * start}

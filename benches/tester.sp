@@ -1,10 +1,13 @@
 kimo tester: isolated output leakage read through the sequencer's strobes
+* signoff adds the corner's models, temperature, seed, vdd and vdd_logic, and
+* the library's cells (cells.spice; the buffer extracted from its layout unless
+* run with --schematic).
 
 .include ../cells/kimo_channel.spice
 .include lib/supplies.sp
+.include lib/steady_supplies.sp
 .include lib/sequencer.sp
 .include lib/tester_fixture.sp
-.param vdd=5.5 vdd_logic=1.98
 
 * test clock, 10 MHz in the windows; test rises at 0.5 us, so the first window
 * opens on the second clock edge after it (0.65 us) and closes at 13.45 us
@@ -21,12 +24,12 @@ Vclk_window2 clk_window2 0 pulse(0 {vdd_logic} {window2 + 100n} 0.2n 0.2n 49.8n 
 
 * neighbour held at the rail opposite the force, the worst case for the
 * open share switch
-Vnbr nbr_src 0 pwl(0 {vdd} 7.05u {vdd} 7.0502u 0 {window2 + 6.4u} 0 {window2 + 6.4002u} {vdd})
+Vnbr nbr_src 0 pwl(0 {vdd2} 7.05u {vdd2} 7.0502u 0 {window2 + 6.4u} 0 {window2 + 6.4002u} {vdd2})
 Rnbr nbr_src nbr 1k
 
 * force: 0 V for the first half of each window and VDD2 for the second,
 * through 1 kohm, switched in while the sequencer isolates the channel
-Vforce force_src 0 pwl(0 0 7.05u 0 7.0502u {vdd} {window2 - 50n} {vdd} {window2 - 49.8n} 0 {window2 + 6.4u} 0 {window2 + 6.4002u} {vdd})
+Vforce force_src 0 pwl(0 0 7.05u 0 7.0502u {vdd2} {window2 - 50n} {vdd2} {window2 - 49.8n} 0 {window2 + 6.4u} 0 {window2 + 6.4002u} {vdd2})
 
 .tran 20n {window2 + 13.15u}
 .control

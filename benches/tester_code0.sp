@@ -1,11 +1,14 @@
 kimo tester code 0: tap 0 read at the pad with the test clock stopped after the first window
+* signoff adds the corner's models, temperature, seed, vdd and vdd_logic, and
+* the library's cells (cells.spice; the buffer extracted from its layout unless
+* run with --schematic).
 
 .include ../cells/kimo_channel.spice
 .include lib/supplies.sp
+.include lib/steady_supplies.sp
 .include lib/sequencer.sp
 .include lib/tester_fixture.sp
 .include lib/buffer_start.sp
-.param vdd=5.5 vdd_logic=1.98
 
 * test clock, 10 MHz, stopped low after its 135th edge
 * test rises at 0.5 us and the first window opens on the second edge after it
@@ -15,13 +18,13 @@ kimo tester code 0: tap 0 read at the pad with the test clock stopped after the 
 Vclk clk 0 pulse(0 {vdd_logic} 50n 0.2n 0.2n 49.8n 100n 135)
 
 * neighbour at the rail opposite the force, as in the leakage bench
-Vnbr nbr_src 0 pwl(0 {vdd} 7.05u {vdd} 7.0502u 0)
+Vnbr nbr_src 0 pwl(0 {vdd2} 7.05u {vdd2} 7.0502u 0)
 Rnbr nbr_src nbr 1k
 
 * force through 1 kohm while the sequencer isolates the channel, 0 V for the
 * first half of the window and VDD2 for the second, so the buffer starts
 * its drive to tap 0 from the far rail
-Vforce force_src 0 pwl(0 0 7.05u 0 7.0502u {vdd})
+Vforce force_src 0 pwl(0 0 7.05u 0 7.0502u {vdd2})
 
 .tran 20n 17u
 .control

@@ -1,6 +1,5 @@
-* channel supplies, references and bias current
-Vdd2 vdd2 0 {vdd}
-Vdd vdd 0 {vdd_logic}
-Vrefh vrefh 0 {vdd - 0.2}
-Vrefl vrefl 0 0.2
-Ibias ibias 0 1u
+* supply names
+* signoff sets vdd to the corner's VDD2 and vdd_logic to its VDD. Every deck
+* includes this file first and writes VDD2 as {vdd2} (node vdd2) and VDD as
+* {vdd_logic} (node vdd); no bench deck reads {vdd}.
+.param vdd2={vdd}
