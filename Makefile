@@ -4,7 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/kimo.toml
 BUFFER_CONFIG = signoff/kimo_buffer.toml
-CORNERS = tt ss ff
+LIMITS = signoff/kimo.limits.toml
+# the specification's corners, read from the locked limits file
+CORNERS = $(shell $(PYTHON) tools/gmid.py --list-corners --limits $(LIMITS))
 RTL_BUILD = build/rtl
 IVERILOG_FLAGS = -g2012 -Wall -Wno-timescale
 # The wrapper goes first: its timescale carries over to the product RTL, which has none.
@@ -18,9 +20,10 @@ build: tables sequencer layout
 
 # sizing tables
 tables: $(foreach corner,$(CORNERS),build/gmid/nfet_g5v0d10v5_$(corner).csv)
+	@test -n "$(CORNERS)" || { echo "tables: no corners read from $(LIMITS)" >&2; exit 1; }
 
-build/gmid/nfet_g5v0d10v5_%.csv: tools/gmid.py
-	$(PYTHON) tools/gmid.py --corner $* --out build/gmid
+build/gmid/nfet_g5v0d10v5_%.csv: tools/gmid.py $(LIMITS)
+	$(PYTHON) tools/gmid.py --limits $(LIMITS) --corner $* --out build/gmid
 
 doc/gmid.png: tools/gmid.py
 	$(PYTHON) tools/gmid.py --corner tt --out build/gmid --plot $@
@@ -51,12 +54,13 @@ signoff: build
 check: pytest signoff
 
 # the line sequence at the typical corner
-line: build
+line: sequencer layout
 	$(SIGNOFF) sim $(CONFIG) line --corner tt
 
-# block check decks at tt, ss_cold and ff_hot
+# block check decks at the specification's corners, into build/blocks
+BLOCKS_CONFIG = signoff/kimo_blocks.toml
 blocks:
-	$(PYTHON) tools/blocks.py
+	$(SIGNOFF) sim $(BLOCKS_CONFIG) level_shifter_check vdd_sense_check rdac_check share_check --out build/blocks -j 2
 
 # each block's shortest bench at the crossings, two runs at a time (outside CI)
 .PHONY: crossings

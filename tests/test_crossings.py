@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import subprocess
 import tomllib
 from pathlib import Path
@@ -202,19 +203,65 @@ def test_stability_sweeps_the_rows_codes_and_loads():
     assert crossings.at_combinations(LIMITS_FILE, "settle") == [{}]
 
 
-# block deck copies and the configuration
+# supply names in the decks and the configuration
 
-@pytest.mark.parametrize("bench", crossings.BLOCK_BENCHES)
-def test_block_copies_lose_their_corner_and_take_the_supplies(bench):
-    text = crossings.block_copy((ROOT / crossings.BLOCK_SOURCES / f"{bench}.sp").read_text(), bench)
-    assert ".temp" not in text and ".lib " not in text and "cells/kimo_" not in text
-    assert "{vdd}" in text
+CONFIGS = ["signoff/kimo.toml", "signoff/kimo_buffer.toml", "signoff/kimo_blocks.toml",
+           "benches/crossings/crossings.toml", "benches/studies/linearity.toml"]
 
 
-def test_a_block_deck_without_temperature_fails():
-    text = (ROOT / crossings.BLOCK_SOURCES / "share_check.sp").read_text().replace(".temp 27\n", "")
-    with pytest.raises(CrossingError, match="temp"):
-        crossings.block_copy(text, "share_check.sp")
+def supply_faults(text):
+    """What in a deck's text sets or reads signoff's vdd, or sets its own corner, outside lib/supplies.sp."""
+    faults = []
+    code = [(number, line) for number, line in enumerate(text.splitlines(), 1) if not line.startswith("*")]
+    for number, line in code:
+        if re.match(r"^\.(lib|temp)\s", line):
+            faults.append(f"line {number}: own corner")
+        if re.match(r"^\.param\b.*\bvdd(2|_logic)?\s*=", line):
+            faults.append(f"line {number}: own supply value")
+        if any(re.search(r"\bvdd\b", braces) for braces in re.findall(r"\{[^}]*\}", line)):
+            faults.append(f"line {number}: reads {{vdd}}")
+    if any(re.search(r"\{[^}]*\bvdd2\b", line) for _, line in code) and not re.search(r"(?m)^\.include (\.\./)*lib/supplies\.sp$", text):
+        faults.append("reads {vdd2} without lib/supplies.sp")
+    return faults
+
+
+def configured_decks():
+    decks = set()
+    for config in CONFIGS:
+        decks.update(bench["deck"] for bench in tomllib.loads((ROOT / config).read_text()).get("bench", [])
+                     if "deck" in bench)
+    return sorted(decks)
+
+
+def test_every_configuration_names_its_decks():
+    assert "benches/blocks/rdac_check.sp" in configured_decks() and "benches/settle.sp" in configured_decks()
+
+
+@pytest.mark.parametrize("deck", configured_decks())
+def test_decks_read_vdd2_through_the_one_map(deck):
+    assert supply_faults((ROOT / deck).read_text()) == []
+
+
+@pytest.mark.parametrize("line, fault", [
+    (".param vdd=5 vdd_logic=1.8", "own supply value"),
+    (".param vdd2=5.0", "own supply value"),
+    ("Vrefh vrefh 0 {vdd - 0.2}", "reads {vdd}"),
+    (".temp 27", "own corner"),
+    (".lib /nokit/models.lib tt", "own corner"),
+])
+def test_a_deck_with_its_own_supply_or_corner_fails(line, fault):
+    text = (ROOT / "benches/blocks/share_check.sp").read_text() + line + "\n"
+    assert any(fault in found for found in supply_faults(text))
+
+
+def test_vdd2_without_the_map_fails():
+    text = (ROOT / "benches/blocks/share_check.sp").read_text().replace(".include ../lib/supplies.sp\n", "")
+    assert supply_faults(text) == ["reads {vdd2} without lib/supplies.sp"]
+
+
+def test_the_map_is_the_one_place_that_reads_vdd():
+    assert supply_faults((ROOT / "benches/lib/supplies.sp").read_text()) == [
+        "line 5: own supply value", "line 5: reads {vdd}"]
 
 
 def test_every_case_has_a_corner():
@@ -259,7 +306,6 @@ def test_a_failed_run_fails_the_script(tmp_path, monkeypatch):
     def run_case(bench, corner, out, runs):
         return {"bench": bench, "corner": corner, "seconds": 1.0, "runs": [], "notes": [], "error": "no run log"}
     monkeypatch.setattr(crossings, "run_case", run_case)
-    monkeypatch.setattr(crossings, "write_block_copies", lambda: None)
     assert crossings.main(["--out", str(tmp_path), "--corner", "sf_cold", "--bench", "settle"]) == 1
     assert "did not run" in (tmp_path / "crossings_tables.rst").read_text()
 
@@ -273,7 +319,6 @@ def test_a_partial_run_keeps_the_other_cases(tmp_path, monkeypatch):
         return {"bench": bench, "corner": corner, "seconds": 1.0, "notes": [], "error": None,
                 "runs": [{"at": {}, "figures": crossings.read_run("settle", SETTLE_LOG)}]}
     monkeypatch.setattr(crossings, "run_case", run_case)
-    monkeypatch.setattr(crossings, "write_block_copies", lambda: None)
     assert crossings.main(["--out", str(tmp_path), "--corner", "sf_cold", "--bench", "settle"]) == 0
     kept = crossings.json.loads((tmp_path / "crossings.json").read_text())
     assert {(result["corner"], result["bench"]) for result in kept} == {("sf_cold", "settle"), ("sf_hot", "line")}

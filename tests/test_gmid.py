@@ -256,3 +256,38 @@ def test_main_fails_on_plot_without_matplotlib(monkeypatch, tmp_path, capsys):
     assert gmid.main(argv) == 1
     assert "needs matplotlib" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+# corners from the limits file
+
+def test_limits_corners_keep_each_field():
+    assert gmid.limits_corners(CASES / "gmid_limits.toml") == {
+        "slow_cold": ("ss", -30.0, 4.5), "fast_hot": ("ff", 85.0, 5.5)}
+
+
+def test_the_specifications_corners_are_read():
+    corners = gmid.limits_corners(gmid.LIMITS)
+    assert corners["tt"] == ("tt", 27.0, 5.0)
+    assert {"ss_cold", "ff_hot"} <= set(corners)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("gmid_limits_no_temp.toml", "no temp"),
+    ("gmid_limits_garbled.toml", "gmid_limits_garbled.toml"),
+    ("gmid_limits_absent.toml", "no limits file"),
+    ("gmid_limits_no_corner.toml", "no \\[\\[corner\\]\\]"),
+])
+def test_a_bad_limits_file_fails(name, message):
+    with pytest.raises(gmid.GmidError, match=message):
+        gmid.limits_corners(CASES / name)
+
+
+def test_main_lists_the_corners(capsys):
+    assert gmid.main(["--limits", str(CASES / "gmid_limits.toml"), "--list-corners"]) == 0
+    assert capsys.readouterr().out.split() == ["slow_cold", "fast_hot"]
+
+
+def test_main_refuses_a_corner_not_in_the_limits(tmp_path, capsys):
+    assert gmid.main(["--corner", "nokit_cold", "--out", str(tmp_path / "out")]) == 1
+    assert "no corner nokit_cold" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()

@@ -17,9 +17,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "benches/crossings/crossings.toml"
 LIMITS = "signoff/kimo.limits.toml"
 OUT = "build/crossings"
-BLOCK_SOURCES = "benches/blocks"
-# the configuration names these copies
-BLOCK_COPIES = "build/crossings/blocks"
 
 CHANNEL_BENCHES = ["line", "startup", "settle", "stability"]
 BLOCK_BENCHES = ["rdac_check", "vdd_sense_check", "level_shifter_check", "share_check"]
@@ -80,9 +77,6 @@ TARGETS = {
     ("vdd_sense_check", "unsafe_ns"): ("max", 0.0, "block form of the startup_safe row"),
 }
 
-# block decks' supply parameters: name -> the configuration's parameter
-BLOCK_SUPPLIES = {"vdd2_v": "vdd", "vd": "vdd", "vdd2": "vdd", "vdd_v": "vdd_logic"}
-
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*(\w+)\s*=\s*(\S+)(?:\s.*)?$")
 RON_LINE = re.compile(rf"^ron code (\d+) kohm ({NUMBER})\s*$")
@@ -91,41 +85,6 @@ ERROR_LINE = re.compile(r"^\s*(Error|ERROR)\b|failed!|^\s*Fatal|doAnalyses: |Tim
 
 class CrossingError(Exception):
     pass
-
-
-# block deck copies
-
-def block_copy(text, name):
-    """The deck without its own models, temperature and cells, with its supplies from vdd and vdd_logic."""
-    lines = text.splitlines()
-    kept = []
-    dropped = {"lib": 0, "temp": 0, "cells": 0, "supplies": 0}
-    for line in lines:
-        if re.match(r"^\.lib\s", line):
-            dropped["lib"] += 1
-            continue
-        if re.match(r"^\.temp\s", line):
-            dropped["temp"] += 1
-            continue
-        if re.match(r"^\.include\s+\S*cells/kimo_\w+\.spice\s*$", line):
-            dropped["cells"] += 1
-            continue
-        supply = re.match(r"^\.param\s+(\w+)\s*=\s*\S+\s*$", line)
-        if supply and supply[1] in BLOCK_SUPPLIES:
-            line = f".param {supply[1]}={{{BLOCK_SUPPLIES[supply[1]]}}}"
-            dropped["supplies"] += 1
-        kept.append(line)
-    if dropped["lib"] != 1 or dropped["temp"] != 1 or not dropped["cells"] or not dropped["supplies"]:
-        raise CrossingError(f"{name}: expected one .lib, one .temp, a cell include and a supply .param, found {dropped}")
-    return "\n".join(kept) + "\n"
-
-
-def write_block_copies():
-    folder = ROOT / BLOCK_COPIES
-    folder.mkdir(parents=True, exist_ok=True)
-    for bench in BLOCK_BENCHES:
-        source = ROOT / BLOCK_SOURCES / f"{bench}.sp"
-        (folder / f"{bench}.sp").write_text(block_copy(source.read_text(), source.name))
 
 
 # reading a run
@@ -442,7 +401,6 @@ def main(argv=None):
         (out / "crossings_tables.rst").write_text(tables(results, limits, corners))
         return 1 if any(result["error"] for result in results) else 0
     (out / "sim").mkdir(parents=True, exist_ok=True)
-    write_block_copies()
 
     jobs = [(bench, corner) for bench in EVERY_BENCH for corner in chosen_corners
             if bench in chosen_benches and bench in CASES[corner]]

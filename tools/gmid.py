@@ -7,11 +7,13 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
-CORNERS = {"tt": (27.0, 5.0), "ss": (-30.0, 4.5), "ff": (85.0, 5.5)}
+# the specification's corners: kit section, temperature and VDD2 of each
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "kimo.limits.toml"
 DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 
 LENGTHS_UM = (0.5, 1.0, 2.0, 4.0, 8.0)
@@ -401,6 +403,28 @@ def build_deck(lib_path, section, temp, vdd2, dc_raw, tran_raw):
 
 # Running
 
+def limits_corners(path):
+    """name -> (kit section, temperature in C, VDD2 in V) of each [[corner]] of a limits file."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise GmidError(f"no limits file {path}") from None
+    except tomllib.TOMLDecodeError as err:
+        raise GmidError(f"{path}: {err}") from None
+    corners = {}
+    for corner in data.get("corner", []):
+        try:
+            corners[corner["name"]] = (str(corner["process"]), float(corner["temp"]), float(corner["vdd"]))
+        except KeyError as err:
+            raise GmidError(f"{path}: a corner has no {err.args[0]}") from None
+        except (TypeError, ValueError) as err:
+            raise GmidError(f"{path}: corner {corner.get('name')}: {err}") from None
+    if not corners:
+        raise GmidError(f"{path}: no [[corner]]")
+    return corners
+
+
 def kit_library():
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
     path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
@@ -543,20 +567,27 @@ def plot_gmid(dc, vdd2, label, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
+    parser.add_argument("--limits", default=str(LIMITS), help="limits file whose [[corner]] list is used")
+    parser.add_argument("--corner", default="tt", help="a corner of the limits file")
+    parser.add_argument("--list-corners", action="store_true", help="print the limits file's corners and stop")
     parser.add_argument("--temp", type=float, help="override the corner's temperature (C)")
     parser.add_argument("--out", default="build/gmid")
     parser.add_argument("--plot", help="also draw gm/ID against ID/W to this PNG")
     parser.add_argument("--ngspice", default=os.environ.get("NGSPICE", "ngspice"))
     args = parser.parse_args(argv)
 
-    temp, vdd2 = CORNERS[args.corner]
-    tag = args.corner
-    if args.temp is not None:
-        temp = args.temp
-        tag = f"{args.corner}_{'m' if temp < 0 else ''}{abs(temp):g}c"
-
     try:
+        corners = limits_corners(args.limits)
+        if args.list_corners:
+            print(" ".join(corners))
+            return 0
+        if args.corner not in corners:
+            raise GmidError(f"no corner {args.corner} in {args.limits}; it has {', '.join(corners)}")
+        section, temp, vdd2 = corners[args.corner]
+        tag = args.corner
+        if args.temp is not None:
+            temp = args.temp
+            tag = f"{args.corner}_{'m' if temp < 0 else ''}{abs(temp):g}c"
         if args.plot:
             try:
                 import matplotlib  # noqa: F401
@@ -566,11 +597,11 @@ def main(argv=None):
         out_dir = Path(args.out)
         out_dir.mkdir(parents=True, exist_ok=True)
         workdir = out_dir / f"run_{tag}"
-        deck = build_deck(lib, args.corner, temp, vdd2, "dc.txt", "tran.txt")
+        deck = build_deck(lib, section, temp, vdd2, "dc.txt", "tran.txt")
         run_ngspice(deck, workdir, args.ngspice, expected=("dc.txt", "tran.txt"))
         dc = read_single_plot(workdir / "dc.txt")
         tran = read_single_plot(workdir / "tran.txt")
-        for path in write_tables(out_dir, tag, args.corner, temp, vdd2, dc, tran):
+        for path in write_tables(out_dir, tag, section, temp, vdd2, dc, tran):
             print(f"wrote {path}")
         if args.plot:
             plot_gmid(dc, vdd2, f"{args.corner}, {temp:g} C, VDD2 {vdd2:g} V", args.plot)

@@ -1,19 +1,15 @@
-* kimo_level_shifter block check: delay into 0.5 pF and static current
+kimo_level_shifter block check: delay into 0.5 pF and static current
+* signoff adds the corner's models, temperature, vdd and vdd_logic, and the
+* library's cells (cells.spice, schematics).
 
-* corner
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd_v = 1.8
-.param vdd2_v = 5.0
-
-.include ../../cells/kimo_level_shifter.spice
+.include ../lib/supplies.sp
 
 * supplies
-Vvdd vdd 0 {vdd_v}
-Vvdd2 vdd2 0 {vdd2_v}
+Vvdd vdd 0 {vdd_logic}
+Vvdd2 vdd2 0 {vdd2}
 
 * input through 2 kOhm, 0.2 ns edges
-Vsource source 0 pulse(0 {vdd_v} 200n 0.2n 0.2n 400n 2u)
+Vsource source 0 pulse(0 {vdd_logic} 200n 0.2n 0.2n 400n 2u)
 Rsource source in 2k
 
 * dut, set and reset unused as in a code bit

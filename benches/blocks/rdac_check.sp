@@ -1,34 +1,31 @@
 kimo_rdac block check: tree on-resistance, static error, settling, select-line load
-* Corner lines below are for tt. For ss_cold use section ss, -30 C, vdd2 4.5 V,
-* and for ff_hot section ff, 85 C, vdd2 5.5 V.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vd=5.0
+* signoff adds the corner's models, temperature, vdd and vdd_logic, and the
+* library's cells (cells.spice, schematics).
 
-.include ../../cells/kimo_rdac.spice
+.include ../lib/supplies.sp
 
 * supplies and references
-Vdd2 vdd2 0 {vd}
-Vrefh vrefh 0 {vd-0.2}
+Vdd2 vdd2 0 {vdd2}
+Vrefh vrefh 0 {vdd2-0.2}
 Vrefl vrefl 0 0.2
 
 * code bits, rewritten by the control section
 Vb0 b0 0 pwl(0 0 1 0)
-Vbb0 bb0 0 pwl(0 {vd} 1 {vd})
+Vbb0 bb0 0 pwl(0 {vdd2} 1 {vdd2})
 Vb1 b1 0 pwl(0 0 1 0)
-Vbb1 bb1 0 pwl(0 {vd} 1 {vd})
+Vbb1 bb1 0 pwl(0 {vdd2} 1 {vdd2})
 Vb2 b2 0 pwl(0 0 1 0)
-Vbb2 bb2 0 pwl(0 {vd} 1 {vd})
+Vbb2 bb2 0 pwl(0 {vdd2} 1 {vdd2})
 Vb3 b3 0 pwl(0 0 1 0)
-Vbb3 bb3 0 pwl(0 {vd} 1 {vd})
+Vbb3 bb3 0 pwl(0 {vdd2} 1 {vdd2})
 Vb4 b4 0 pwl(0 0 1 0)
-Vbb4 bb4 0 pwl(0 {vd} 1 {vd})
+Vbb4 bb4 0 pwl(0 {vdd2} 1 {vdd2})
 Vb5 b5 0 pwl(0 0 1 0)
-Vbb5 bb5 0 pwl(0 {vd} 1 {vd})
+Vbb5 bb5 0 pwl(0 {vdd2} 1 {vdd2})
 Vb6 b6 0 pwl(0 0 1 0)
-Vbb6 bb6 0 pwl(0 {vd} 1 {vd})
+Vbb6 bb6 0 pwl(0 {vdd2} 1 {vdd2})
 Vb7 b7 0 pwl(0 0 1 0)
-Vbb7 bb7 0 pwl(0 {vd} 1 {vd})
+Vbb7 bb7 0 pwl(0 {vdd2} 1 {vdd2})
 
 * buffer input gate with its wiring, and the on-resistance probe
 Cload tap 0 0.2p
@@ -50,12 +47,12 @@ end
 echo op_time_five:
 rusage time
 
-let vd = v(vdd2)
+let supply = v(vdd2)
 let vrh = v(vrefh)
 let vrl = v(vrefl)
 let lsb = (vrh - vrl)/255
 let rstring = (vrh - vrl)/abs(i(vrefh))
-set vdv = "$&vd"
+set vdv = "$&supply"
 set vrlv = "$&vrl"
 set lsbv = "$&lsb"
 set rsv = "$&rstring"

@@ -1,12 +1,8 @@
 kimo_share on-resistance and open leakage
+* signoff adds the corner's models, temperature, vdd and vdd_logic, and the
+* library's cells (cells.spice, schematics).
 
-* corner
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd2=5.0
-
-.include ../../cells/kimo_share.spice
-
+.include ../lib/supplies.sp
 .param dv=10m
 
 Vvdd2 vdd2 0 {vdd2}

@@ -1,13 +1,8 @@
-* kimo_vdd_sense block check: supply ramps, trip, current, forced latches
+kimo_vdd_sense block check: supply ramps, trip, current, forced latches
+* signoff adds the corner's models, temperature, vdd and vdd_logic, and the
+* library's cells (cells.spice, schematics).
 
-* corner
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd_v = 1.8
-.param vdd2_v = 5.0
-
-.include ../../cells/kimo_vdd_sense.spice
-.include ../../cells/kimo_level_shifter.spice
+.include ../lib/supplies.sp
 
 * Every bias reference is the 1 uA bench current through the W=4 L=4 diode.
 * The sink gives way below 0.3 V, as a transistor sink would, so vbp stays
@@ -18,8 +13,8 @@ Bsink vbp 0 I = 1u*min(1, max(v(vbp), 0)/0.3)
 .ends reference
 
 * VDD2 over 10 us with VDD at 0, then VDD over 5 us
-Vvdd2_ramp vdd2_ramp 0 pwl(0 0 10u {vdd2_v})
-Vvdd_ramp vdd_ramp 0 pwl(0 0 12u 0 17u {vdd_v})
+Vvdd2_ramp vdd2_ramp 0 pwl(0 0 10u {vdd2})
+Vvdd_ramp vdd_ramp 0 pwl(0 0 12u 0 17u {vdd_logic})
 Xreference_ramp vbp_ramp vdd2_ramp reference
 Vsense_ramp vdd2_ramp vdd2_sense_ramp 0
 Xsense_ramp vdd_ramp low_ramp vbp_ramp vdd2_sense_ramp 0 kimo_vdd_sense
@@ -37,14 +32,14 @@ Ccs_ramp cs_ramp 0 40f
 Ccs_b_ramp cs_b_ramp 0 40f
 
 * trip points, VDD up and down over 50 us each
-Vvdd2_slow vdd2_slow 0 {vdd2_v}
-Vvdd_slow vdd_slow 0 pwl(0 0 5u 0 55u {vdd_v} 60u {vdd_v} 110u 0)
+Vvdd2_slow vdd2_slow 0 {vdd2}
+Vvdd_slow vdd_slow 0 pwl(0 0 5u 0 55u {vdd_logic} 60u {vdd_logic} 110u 0)
 Xreference_slow vbp_slow vdd2_slow reference
 Xsense_slow vdd_slow low_slow vbp_slow vdd2_slow 0 kimo_vdd_sense
 Cset_slow low_slow 0 6f
 
 * VDD2 up, VDD at 0 V, latches started wrong
-Vvdd2_held vdd2_held 0 {vdd2_v}
+Vvdd2_held vdd2_held 0 {vdd2}
 Vvdd_held vdd_held 0 0
 Xreference_held vbp_held vdd2_held reference
 Xsense_held vdd_held low_held vbp_held vdd2_held 0 kimo_vdd_sense
@@ -56,8 +51,8 @@ Ciso_held iso_held 0 0.1p
 Ciso_b_held iso_b_held 0 0.1p
 Ccs_held cs_held 0 0.1p
 Ccs_b_held cs_b_held 0 0.1p
-.ic v(xiso_held.lat)=0 v(xiso_held.lat_b)={vdd2_v}
-.ic v(xcs_held.lat)={vdd2_v} v(xcs_held.lat_b)=0
+.ic v(xiso_held.lat)=0 v(xiso_held.lat_b)={vdd2}
+.ic v(xcs_held.lat)={vdd2} v(xcs_held.lat_b)=0
 
 .control
 set num_threads=1

@@ -1,0 +1,4 @@
+# a corner cut off mid-table
+[[corner]]
+name = "slow_cold
+process = "ss"

@@ -1,0 +1,3 @@
+# a limits file without corners
+kind = "models"
+kit = "sky130"

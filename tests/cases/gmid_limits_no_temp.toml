@@ -1,0 +1,5 @@
+# a corner without its temperature
+[[corner]]
+name = "slow_cold"
+process = "ss"
+vdd = 4.5
