@@ -57,6 +57,17 @@ check: pytest signoff
 line: sequencer layout
 	$(SIGNOFF) sim $(CONFIG) line --corner tt
 
+# the offset row on the schematic at tt, beside the extracted figure in the README
+.PHONY: offset-schematic
+offset-schematic:
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --schematic --out build/offset_schematic
+
+# the README's results tables from the sign-off's run folders (after make
+# signoff and make offset-schematic)
+.PHONY: readme
+readme:
+	$(PYTHON) tools/readme_results.py --write
+
 # block check decks at the specification's corners, into build/blocks
 BLOCKS_CONFIG = signoff/kimo_blocks.toml
 blocks:
