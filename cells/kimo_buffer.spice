@@ -7,24 +7,37 @@
 * nmos input pair
 XMN1 f2 inp csn vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 96 um2 for offset, gm/ID 14 at 1 uA
 XMN2 f1 inn csn vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 96 um2 for offset, gm/ID 14 at 1 uA
-XMNT1 csn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2 uA, twice the vbn reference
+XMNT1 ct vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2 uA, twice the vbn reference
+XMNTS csn iso_b ct vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ tail cut while isolated, which saves 2 uA, MNT1's width
 
 * pmos input pair
 XMP1 g2 inp csp vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58   $ 240 um2 for offset, gm/ID 13 at 1 uA
 XMP2 g1 inn csp vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58   $ 240 um2 for offset, gm/ID 13 at 1 uA
-XMPT1 csp vbp vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 2 uA, twice the vbp reference
+XMPT1 pt vbp vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 2 uA, twice the vbp reference
+XMPTS csp iso pt vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ tail cut while isolated, which saves 2 uA, MPT1's finger width
 
 * top summing mirror
 XMP5 f1 x1 vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=6 l=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 60 um2, short enough to move the x1 doublet past the crossover, long enough for offset
 XMP6 f2 x1 vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=6 l=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ as XMP5
 XMP7 x1 vbpc f1 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cascode, gm/ID 15
-XMP8 pup vbpc f2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cascode, gm/ID 15
+XMP8 pm vbpc f2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cascode, gm/ID 15
+
+* top Miller plate hold
+* While isolated MPCS opens MP8's drain, so the pinned pup cannot drive MP8
+* backwards and lift f2, and MPEQ ties f2 to f1, so f2 stays near its rest
+* for the release and MP6's current returns through MP7.
+XMPCS pup iso pm vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ opens MP8's drain while isolated, MP8's width
+XMPEQ f2 iso_b f1 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ f2 to f1 while isolated
 
 * bottom summing sources
 XMN5 g1 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2 uA, 64 um2 for offset, gm/ID 4
 XMN6 g2 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2 uA, 64 um2 for offset, gm/ID 4
 XMN7 y1 vbnc g1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cascode, gm/ID 14
-XMN8 pdn vbnc g2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cascode, gm/ID 14
+XMN8 pn vbnc g2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cascode, gm/ID 14
+
+* bottom Miller plate hold, as the top one
+XMNCS pdn iso_b pn vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ opens MN8's drain while isolated, MN8's width
+XMNEQ g2 iso g1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ g2 to g1 while isolated
 
 * bottom fold clamps
 * On a falling edge the boosted PMOS pair drives g2 up to MP1's drain; the
@@ -52,8 +65,8 @@ XMPD1 out pup vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=48 l=1 nf=48 ad=6.96 as=7
 XMND1 out pdn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=1 nf=48 ad=3.48 as=3.625 pd=37.92 ps=39.5   $ 12 uA at gm/ID 15, 3 mA at full drive, L=1 keeps DIBL off the ratio, 0.5 um fingers as MNC
 
 * embedded isolation switches
-XMPISW pup iso_b vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ beats the 3 uA cascode
-XMNISW pdn iso vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ beats the 3 uA cascode
+XMPISW pup iso_b vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ pins pup while MPCS holds MP8's drain open
+XMNISW pdn iso vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ pins pdn while MNCS holds MN8's drain open
 
 * cascoded miller compensation
 XCC1 f2 out sky130_fd_pr__cap_mim_m3_1 w=29 l=29   $ 1.7 pF, most of Cc

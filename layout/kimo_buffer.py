@@ -12,18 +12,24 @@ ROOT = Path(__file__).resolve().parents[1]
 DEVICES = {
     "MN1": ("n", 12, 8, 4, "f2", "inp", "csn"),
     "MN2": ("n", 12, 8, 4, "f1", "inn", "csn"),
-    "MNT1": ("n", 2, 8, 1, "csn", "vbn", "vss"),
+    "MNT1": ("n", 2, 8, 1, "ct", "vbn", "vss"),
+    "MNTS": ("n", 2, 0.5, 1, "csn", "iso_b", "ct"),
     "MP1": ("p", 30, 8, 4, "g2", "inp", "csp"),
     "MP2": ("p", 30, 8, 4, "g1", "inn", "csp"),
-    "MPT1": ("p", 8, 4, 2, "csp", "vbp", "vdd2"),
+    "MPT1": ("p", 8, 4, 2, "pt", "vbp", "vdd2"),
+    "MPTS": ("p", 4, 0.5, 1, "csp", "iso", "pt"),
     "MP5": ("p", 6, 10, 2, "f1", "x1", "vdd2"),
     "MP6": ("p", 6, 10, 2, "f2", "x1", "vdd2"),
     "MP7": ("p", 4, 1, 1, "x1", "vbpc", "f1"),
-    "MP8": ("p", 4, 1, 1, "pup", "vbpc", "f2"),
+    "MP8": ("p", 4, 1, 1, "pm", "vbpc", "f2"),
+    "MPCS": ("p", 4, 0.5, 1, "pup", "iso", "pm"),
+    "MPEQ": ("p", 1, 0.5, 1, "f2", "iso_b", "f1"),
     "MN5": ("n", 4, 16, 2, "g1", "vbn", "vss"),
     "MN6": ("n", 4, 16, 2, "g2", "vbn", "vss"),
     "MN7": ("n", 2, 1, 1, "y1", "vbnc", "g1"),
-    "MN8": ("n", 2, 1, 1, "pdn", "vbnc", "g2"),
+    "MN8": ("n", 2, 1, 1, "pn", "vbnc", "g2"),
+    "MNCS": ("n", 2, 0.5, 1, "pdn", "iso_b", "pn"),
+    "MNEQ": ("n", 1, 0.5, 1, "g2", "iso", "g1"),
     "MN9": ("n", 2, 2, 1, "x1", "vabn", "y1"),
     "MPFS": ("p", 2, 0.5, 1, "ft", "iso", "pup"),
     "MP10": ("p", 4, 2, 1, "fb", "vabp", "ft"),
@@ -74,8 +80,8 @@ DUMMY_L = 1
 # rows from the bottom up: a name, islands of fingers split by |, where D is a dummy, then the
 # nets of the m2 tracks above the row (sources and drains) and below it (gates)
 PMOS_ROWS = [
-    ("mirror_a", "MP7 | MP5 MP6 | MP8", ["f1", "vdd2", "f2", "pup"], ["x1", "vbpc"]),
-    ("mirror_b", "MP6 MP5 | MP10 | MPFS | MPF1C MPF1C MPF1C MPF1C MPF1C", ["f2", "vdd2", "f1", "fb", "ft", "pup", "m1"], ["x1", "vabp", "iso"]),
+    ("mirror_a", "MP7 | MP5 MP6 | MP8 MPCS", ["f1", "vdd2", "f2", "pm", "pup"], ["x1", "vbpc", "iso"]),
+    ("mirror_b", "MP6 MP5 | MP10 | MPFS | MPF1C MPF1C MPF1C MPF1C MPF1C | MPEQ", ["f2", "vdd2", "f1", "fb", "ft", "pup", "m1"], ["x1", "vabp", "iso", "iso_b"]),
     ("pdrive_a", "MPD1 " * 24 + "| MPC", ["vdd2", "out", "na", "xr"], ["pup"]),
     ("pdrive_b", "MPD1 " * 24 + "| MPISW", ["out", "vdd2"], ["pup", "iso_b"]),
     "tap",
@@ -83,11 +89,11 @@ PMOS_ROWS = [
     ("pair_a", "D MP1 MP1 MP2 MP2 D", ["csp", "g2", "g1"], ["inp", "inn"]),
     ("pair_b", "D MP2 MP2 MP1 MP1 D", ["g1", "g2", "csp"], ["inn", "inp"]),
     "tap",
-    ("tails", "MPT1 MPT1 | MPL MPL MPL | MPTH", ["xr", "csp", "vdd2", "pa"], ["vbp"]),
+    ("tails", "MPTS MPT1 MPT1 | MPL MPL MPL | MPTH", ["xr", "csp", "pt", "vdd2", "pa"], ["vbp", "iso"]),
 ]
 NMOS_ROWS = [
-    ("sources_a", "MN9 MN7 MN5 MN6 MN8", ["x1", "y1", "g1", "vss", "g2", "pdn"], ["vabn", "vbnc", "vbn"]),
-    ("sources_b", "MGC2 MN6 MN5 MGC1 | MN10 | MNFS", ["g2", "vss", "g1", "ft", "fb", "pdn"], ["vbn", "vabn", "iso_b"]),
+    ("sources_a", "MN9 MN7 MN5 MN6 MN8 MNCS", ["x1", "y1", "g1", "vss", "g2", "pn", "pdn"], ["vabn", "vbnc", "vbn", "iso_b"]),
+    ("sources_b", "MGC2 MN6 MN5 MGC1 | MN10 | MNFS | MNEQ", ["g2", "vss", "g1", "ft", "fb", "pdn"], ["vbn", "vabn", "iso_b", "iso"]),
     ("ndrive_a", "MND1 " * 24 + "| MNC", ["vss", "out", "pa", "yf"], ["pdn"]),
     ("ndrive_b", "MND1 " * 24 + "| MNISW", ["out", "vss"], ["pdn", "iso"]),
     "tap",
@@ -95,20 +101,20 @@ NMOS_ROWS = [
     ("npair_a", "D MN1 MN1 MN2 MN2 D", ["csn", "f2", "f1"], ["inp", "inn"]),
     ("npair_b", "D MN2 MN2 MN1 MN1 D", ["f1", "f2", "csn"], ["inn", "inp"]),
     "tap",
-    ("ntails", "MNT1 MNL | MNTH", ["csn", "vss", "yf", "na"], ["vbn"]),
+    ("ntails", "MNTS MNT1 MNL | MNTH", ["csn", "ct", "vss", "yf", "na"], ["vbn", "iso_b"]),
 ]
 
 # m3 straps that join a net's tracks in one column, at x (um) from the column's first diffusion.
 # Nets that share an x lie at different heights.
 STRAPS = {
     "p": {
-        "f2": 36.2, "g1": 36.2, "x1": 35.5, "ft": 35.5, "iso_b": 35.5, "pa": 35.5, "f1": 34.8, "nc": 34.8, "inn": 34.8,
-        "fb": 34.1, "na": 34.1, "pc": 34.1, "inp": 34.1, "iso": 33.4, "g2": 33.4, "out": 32.7,
+        "f2": 36.2, "g1": 36.2, "x1": 35.5, "ft": 35.5, "iso_b": 29.2, "pa": 35.5, "f1": 34.8, "nc": 34.8, "inn": 34.8,
+        "fb": 34.1, "na": 34.1, "pc": 34.1, "inp": 34.1, "iso": 29.9, "g2": 33.4, "out": 32.7,
         "vabp": 32.0, "m1": 32.0, "pup": 31.3, "csp": 31.3, "xr": 30.6,
     },
     "n": {
-        "g2": 0.2, "x1": 0.9, "iso_b": 0.9, "pa": 0.9, "nc": 0.9, "inn": 0.9, "y1": 1.6, "ft": 1.6, "na": 1.6,
-        "g1": 2.3, "fb": 3.0, "f1": 3.0, "vabn": 3.0, "iso": 3.7, "pc": 3.7, "inp": 3.7, "f2": 4.4, "pdn": 4.4,
+        "g2": 0.2, "x1": 0.9, "iso_b": 7.9, "pa": 0.9, "nc": 0.9, "inn": 0.9, "y1": 1.6, "ft": 1.6, "na": 1.6,
+        "g1": 2.3, "fb": 3.0, "f1": 3.0, "vabn": 3.0, "iso": 8.6, "pc": 3.7, "inp": 3.7, "f2": 4.4, "pdn": 4.4,
         "out": 5.1, "vbn": 5.8, "yf": 6.5, "csn": 7.2,
     },
 }
