@@ -196,36 +196,116 @@ slew.
 Release to drive
 ----------------
 
-While the buffer is isolated, MPISW holds pup at VDD2, so MP8 runs backwards
-and lifts the top Miller plate f2 to 4.47 V against its rest of about 3.9 V.
-At release the floating control lifts pdn first, the column moves 0.21 V the
-wrong way, and f2 must come back through 1.7 pF. The droop of vabn and vabp
-(about 0.6 V) matters less. Release to drive reads 0.224 us at ss_hot on the
-schematic (line bench, scratch run) and 0.219 us with the buffer extracted
-(CI run), against the plan's 0.2 us. Three attempts, each a scratch run of the
-line bench at ss_hot on the schematic:
+While the buffer was isolated, MPISW held pup at VDD2, so MP8 ran backwards
+and lifted the top Miller plate f2 to 4.47 V against its rest of about 3.9 V.
+At release the floating control lifted pdn first, the column moved 0.21 V the
+wrong way, and f2 had to come back through 1.7 pF. Release to drive read
+0.224 us at ss_hot on the schematic (line bench, scratch run) and 0.219 us
+with the buffer extracted (CI run), against the plan's 0.2 us. The reverse
+current through MP8 also reached the supply: 2.26 uA of the isolated VDD2
+current at ff_hot came from MPISW through MP8 into the NMOS pair. Attempts,
+each a scratch run of the line bench at ss_hot on the schematic unless said:
 
 1. vabn and vabp held on their capacitors by opening each bias stack's diode
    as well as its leg: 0.203 us, and the wrong-way step grew to 0.31 V.
    Dropped.
 2. MP8's drain opened while isolated and f2 tied to f1: 0.085 us, but a rising
    share step lifted f1, f2, x1 and y1 to 5.1 V, above VDD2 at 4.5 V, for
-   about 1 us. Dropped.
-3. MP8's drain opened and its current sunk, so that the cascode holds f2:
-   0.082 us, but f2 drifted about 1 V/us while isolated, so the figure depends
-   on the length of isolation. With f2 also tied to f1, the same hold on MN8
-   and g2, and sinks that stop a threshold from their rail
-   (doc/studies/release_hold.patch): 0.112 us rising and 0.032 us falling,
-   with a wrong-way step of 0.05 V. On the schematic at ss_hot the settle bench
-   read 1.60 us against 1.71 us, with the falling release 1.44 us against
-   1.11 us; the stability bench at ss_cold read 60.05 against 60.56 degrees,
-   and the quiescent bench at tt 25.53 uA, unchanged.
+   about 1 us.
+3. MP8's drain opened and its current sunk, so that the cascode holds f2,
+   with f2 tied to f1, the same hold on MN8 and g2, and sinks that stop a
+   threshold from their rail: 0.112 us rising and 0.032 us falling. The
+   sinks carry the summing branches' currents while isolated, and the
+   isolated VDD2 current at ff_hot, code 128, rose from 8.1 to 11.3 uA
+   (scratch operating-point deck of buffer and bias, schematic), over the
+   8 uA bound of our own in signoff/kimo.toml. With the pair tails also cut
+   it still read 9.9 uA. Dropped.
+4. The cell now carries the second change with both pairs' tails cut while
+   isolated (MPCS, MPEQ, MNCS, MNEQ, MPTS, MNTS, all drawn). The cascodes no
+   longer conduct from the pinned gates, the summing stage keeps its
+   operating point, and the tails' 4 uA no longer flow, so the isolated
+   current at ff_hot reads 7.6 uA at codes 0 and 128 in the same scratch
+   deck. Release to drive reads 0.057 us at ss_hot on the schematic.
 
-The third change adds six devices and two nets to the drawn buffer, so it is
-not in the cell: the layout, its extraction, the tester bench (MP8's and MN8's
-currents then flow while isolated, which moves iso_idd2_ua) and the start-up
-bench must come with it. Release to drive stays in signoff/pending with its
-extracted figure.
+The change leaves one hazard that the benches do not judge. A rising share
+step couples through the Miller capacitors into the held plates, and with
+MP8's drain open and the tails cut nothing pulls them down, so f1, f2 and x1
+rise up to 0.75 V above VDD2 for about 0.5 us and the drain junctions of MP5,
+MP6 and MP7 conduct into the n-well (line bench with those nodes written out,
+ss_hot, schematic). The charge is about 1.3 pC a share, microamps for half a
+microsecond. The sinks of attempt 3 would clamp it but cost the isolated
+bound, so the excursion stands in signoff/pending.
+
+The class-AB bias drooped through a long isolation
+--------------------------------------------------
+
+The bias block opens the 0.5 uA legs of the class-AB reference stacks while
+the buffer is isolated, and the stacks then drifted towards their
+subthreshold levels: at DC vabn fell from 2.03 V to 0.16 V and vabp rose
+from 2.61 V to 4.40 V (ff_hot). The longer the isolation, the longer the
+release. With the settle bench's new release after 41.4 us of isolation the
+rising release took 1.866 us at ss_hot against 1.807 us after 1.4 us (buffer
+extracted, scratch runs of the settle bench). A trickle leg of about 80 nA now
+stays on in each stack (XMPBT, XMNBT1 and XMNBT2), and the main legs are
+trimmed to 0.42 uA so that the driving current is unchanged. While isolated
+vabn and vabp now stay within 0.21 to 0.29 V of their driving levels at tt,
+ss_hot and ff_hot (scratch operating-point deck, schematic), and both
+releases read 1.757 us.
+
+Static error at the range ends
+------------------------------
+
+The far end settles short of its tap by 4.7 mV at code 0 and 4.2 mV at code
+255 at ss_hot (line bench, buffer extracted, scratch run), against the plan's
+3 mV, and by well under 1 mV at tt. A follower operating-point deck of buffer
+and bias (schematic) reads the same pattern, -5.6, -2.0 and -3.9 mV at codes
+0, 128 and 255 at ss_hot, -3.4, -1.0 and -1.7 mV at ss_cold, and under
+1.2 mV at tt and ff_hot, so the slow process, not temperature, sets it. The
+same deck prints each summing device's Vds - Vdsat. At ss the bottom sources
+MN5 and MN6 keep only 14 to 50 mV, and the top mirror MP5 and MP6 go into
+triode at codes 128 and 255 (down to -0.10 V at ss_cold), so the fold nodes'
+output resistance and the loop gain fall. The cause is the summing devices'
+current density (gm/ID 2.7 at 3.7 uA in MP5 at ss_cold), which the offset
+row asked for, against cascode gates that do not track it.
+
+One attempt, a scratch run of the same deck: MP5 and MP6 widened to W = 12
+and MN5 and MN6 to W = 8 at the same lengths. MN5's width also doubles its
+mirror ratio and its current, so the margins got worse and the error grew
+to -13.8 mV at ss_hot, code 0. Dropped. The repair needs lower density in
+the summing devices with the references in kimo_bias scaled alike, and
+cascode gates from replicas at the summing devices' peak current density;
+the phase-margin note above records that lowering vbpc alone cost up to 26
+degrees at the hot corners. The static error stands in signoff/pending.
+
+Stretch settling
+----------------
+
+The specification's stretch row asks for 1.5 us of far-end settling at every
+corner. The settle bench now prints each edge's dead time, 20 to 80 % slew
+and loop time constant. Before the changes above it read, at ss_hot with the
+buffer extracted, a rising release of 1.807 us: 0.31 us of dead time, 5.1
+V/us and tau 0.18 us. The trickle and the plate hold brought the dead time to
+0.21 us and the worst edge to RESULT_SETTLE. Three attempts at the rest, each
+a scratch run of the settle bench on the schematic (whose worst edge reads
+1.68 us at ss_hot before them):
+
+1. Both boost limits doubled (MPL W = 18, MNL W = 4): 1.675 us at ss_hot and
+   7.5 V/us rising, but 4.7 % near-end overshoot rising and 4.4 % falling, and
+   3.6 % at ff_hot against the 2 % of the first review. Dropped.
+2. The top Miller capacitor cut from 1.7 to 1.2 pF: 1.355 us at ss_hot, with
+   3.1 % and 3.7 % near-end overshoot, and 52.5 degrees of phase margin at
+   ss_cold, code 128, on the schematic. Dropped.
+3. The top Miller capacitor at 1.45 pF with the plate hold: 1.495 us at
+   ss_hot and 1.474 us at ff_hot on the schematic, 1.597 us at ss_hot with
+   the buffer extracted, 2.9 % and 3.1 % near-end overshoot there, and 50.5
+   degrees at ss_cold with VDD2 at 5.5 V, code 255, extracted, against the
+   plan's 52. Dropped.
+
+A smaller Miller capacitor buys the time and spends phase margin and
+overshoot, which are already short of the plan. The next step is the
+reversal: the overshoot is the loop's delay while g2 comes down from its clamp
+and the boost still follows the driver current. The row stands in
+signoff/pending with its best figure.
 
 The start-up bench counted the hand-over
 ----------------------------------------
