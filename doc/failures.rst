@@ -225,7 +225,9 @@ each a scratch run of the line bench at ss_hot on the schematic unless said:
    longer conduct from the pinned gates, the summing stage keeps its
    operating point, and the tails' 4 uA no longer flow, so the isolated
    current at ff_hot reads 7.6 uA at codes 0 and 128 in the same scratch
-   deck. Release to drive reads 0.057 us at ss_hot on the schematic.
+   deck, and 7.49 uA in the tester bench at ff_hot (buffer extracted).
+   Release to drive reads 0.057 us at ss_hot on the schematic and 0.065 us
+   with the buffer extracted (line bench, scratch runs).
 
 The change leaves one hazard that the benches do not judge. A rising share
 step couples through the Miller capacitors into the held plates, and with
@@ -284,8 +286,10 @@ The specification's stretch row asks for 1.5 us of far-end settling at every
 corner. The settle bench now prints each edge's dead time, 20 to 80 % slew
 and loop time constant. Before the changes above it read, at ss_hot with the
 buffer extracted, a rising release of 1.807 us: 0.31 us of dead time, 5.1
-V/us and tau 0.18 us. The trickle and the plate hold brought the dead time to
-0.21 us and the worst edge to RESULT_SETTLE. Three attempts at the rest, each
+V/us and tau 0.18 us, and 1.866 us after 41.4 us of isolation. The trickle,
+the plate hold and the tail cut brought the dead time to 0.25 us and the
+worst edge to 1.752 us (scratch run of the settle bench, buffer extracted);
+the sign-off's figures are in the README. Three attempts at the rest, each
 a scratch run of the settle bench on the schematic (whose worst edge reads
 1.68 us at ss_hot before them):
 
