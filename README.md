@@ -141,10 +141,15 @@ although `signoff sim` labels them "met on the schematic". The rows marked
 own are the project's, in signoff/kimo.toml: the isolated supply bound holds
 the fix of the second review's finding 2, the code-0 read is held to the line
 sequence's 1 LSB, and the two model rows hold the ramp to the settle row's 2.5
-us and the slew to what the settle budget leaves (doc/model.rst). The offset
-row is judged on the extracted buffer, whose drivers and pairs are simulated
-finger by finger with a mismatch draw each; the generated table's Schematic
-column gives the same row on the schematic.
+us and the slew to what the settle budget leaves (doc/model.rst). The specification
+sets the offset row on the schematic, but once the buffer has its layout key
+`signoff run` judges every row of signoff/kimo.toml on the extracted buffer.
+The kit's mismatch is a threshold shift scaled by 1/sqrt(W L), so the
+extracted fingers carry the same sigma as the schematic's devices. Why the
+extracted figure reads lower than the schematic's has not been found yet
+(30 samples carry about 13 % of sampling error). The
+generated table's Schematic column gives the row on the schematic (`make
+offset-schematic`), which stands in for it in signoff/pending.
 
 The crossings of the specification's ranges (skewed processes, both supply
 ends, passives against transistors) are recorded in doc/crossings.rst
