@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by reading it against the specification.
 Seven findings came from the first review and four cases from a second one.
 The plan was reviewed again after the first landing (findings 8 to 12), and
-the landed design was rerun and read by a review that found eight cases.
+the landed design was rerun and read by a review that found eight cases, and
+by a third that found eighteen.
 Each row gives the failing case, its severity, what the design does about it,
 and the run that covers it. In the first two tables the figures are from the
 schematic (buffer not yet drawn) in the CI run of the first landing; the last
@@ -253,3 +254,159 @@ Review of the landed design
      - missing record
      - Added above as findings 8 to 12.
      - this file.
+
+Third review of the landed design
+---------------------------------
+
+The landed design was rerun on a clean clone and read from scratch decks.
+Rows 10 to 18 are the model, tools, flow, tests, names and README; the
+others are the buffer and its benches. "Scratch run" means a run of the
+named bench or deck that CI does not repeat.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run, result
+   * - 1
+     - The stretch settling row was missed but not on the pending list.
+     - missing record
+     - signoff/pending holds settle_stretch, a key of our own, with its
+       figure and attempts.
+     - CI prints the list. Unmet: 1.75 us at ss_hot (settle bench, buffer
+       extracted, scratch run) against 1.5 us; three attempts in
+       :doc:`failures`.
+   * - 2
+     - The offset row is judged on the extracted buffer, and the README gave a
+       wrong reason for its lower figure.
+     - misreports a row
+     - README corrected; ``make offset-schematic`` runs the row on the
+       schematic and the README's generated table shows both; a pending row
+       whose reason starts with 'tool:' names it as the check that stands in.
+     - make offset-schematic: 2.09, 1.45 and 2.54 mV at codes 0, 128 and 255
+       against the plan's 2.5 mV; unmet at code 255, pending.
+   * - 3
+     - MP5 and MP6 leave saturation at ss_cold, code 128 and 255, and MN5 and
+       MN6 keep under 50 mV.
+     - costs gain and phase margin
+     - Not built yet. The cause is written down in :doc:`failures` (static
+       error at the range ends); one attempt is recorded.
+     - Scratch operating-point deck at ss_cold and ss_hot, schematic. Pending
+       as summing_headroom.
+   * - 4
+     - XMP9, the floating source's PMOS, never conducts.
+     - wrong description
+     - Removed from the cell and the drawing; MN9 alone links the summing
+       branches and sets y1 near pdn's level, as its comment says.
+     - LVS of kimo_buffer, match in the CI run of this landing.
+   * - 5
+     - The class-AB bias drooped while isolated, so release got slower the
+       longer isolation lasted.
+     - costs settle
+     - An 80 nA trickle leg in each class-AB stack, with the main legs trimmed
+       so that the driving current is unchanged; the settle bench releases
+       after 41.4 us of isolation at every corner.
+     - Scratch operating-point deck: the stacks hold within 0.21 to 0.29 V.
+       Settle bench, ss_hot, extracted: 1.866 us after 41.4 us before, 1.752
+       us now, equal to the short release.
+   * - 6
+     - The cascodes conducted backwards from the pinned driver gates, 2.26 uA
+       of the isolated supply at ff_hot.
+     - costs the isolated bound
+     - MP8's and MN8's drains are opened while isolated, f2 is tied to f1 and
+       g2 to g1, and both tails are cut, all drawn. Release to drive fell from
+       0.219 to 0.065 us at ss_hot. A rising share step now lifts the held
+       plates above VDD2; pending as share_step_excursion.
+     - Tester bench, ff_hot, extracted, scratch run: 7.49 uA against 8 uA at
+       code 0. The reading at code 128 is not in a bench yet (7.58 uA in a
+       scratch deck); pending.
+   * - 7
+     - The copies and the rest-current replicas are not matched to the
+       drivers in the drawing, and the pairs' dummies are short.
+     - costs matching
+     - Not built yet.
+     - Pending as layout_matching.
+   * - 8
+     - The overshoot pending row said the rising edge was in hand.
+     - misreports a target
+     - The row gives both edges and the first review's 2 % bound at ff_hot.
+     - signoff/pending.
+   * - 9
+     - Stale comments on the boost limits, MN5's gm/ID and the settle bench's
+       neighbour.
+     - misleading
+     - Rewritten from the simulated figures.
+     - cells/kimo_buffer.spice, benches/settle.sp.
+   * - 10 to 15
+     - The model's ramp, end levels and leakage, the datasheet tool, the
+       flow's unannotated nets and the patch test.
+     - see each
+     - See :doc:`model` and the tests named there.
+     - pytest and the model bench in the CI run of this landing.
+   * - 16
+     - The linearity bench starts by ngspice's transient fallback at ss_cold.
+     - fragile start
+     - Not built yet.
+     - Pending as linearity_start.
+   * - 17
+     - Several names for VDD2 and several corner lists.
+     - error-prone
+     - signoff's vdd becomes vdd2 once in benches/lib/supplies.sp; the block
+       decks run through signoff/kimo_blocks.toml at the limits file's
+       corners, and tools/gmid.py reads the same list.
+     - tests/test_crossings.py checks every deck's supply names; ``make
+       blocks`` gives the block figures at the four corners.
+   * - 18
+     - The README's figures were copied by hand.
+     - stale figures
+     - tools/readme_results.py writes the README's tables from the sign-off's
+       report.json and run folders, with the commit and signoff's version.
+     - tests/test_readme_results.py; ``make readme`` after the CI run.
+
+Review of the plan for the stretch row, dot inversion and the drawn DAC
+-----------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run, result
+   * - 13
+     - share_saving counted the buffers' own current.
+     - breaks a row
+     - Not built yet (dot-inversion pair).
+     - Not run.
+   * - 14
+     - The stretch budget left out the loop's linear settling.
+     - costs margin
+     - The settle bench prints dead time, 20 to 80 % slew and tau for each
+       edge.
+     - Settle bench, ss_hot, extracted, scratch run: rising release 0.25 us,
+       5.1 V/us and 0.19 us against 0.12 us, 10 V/us and 0.16 us; unmet.
+   * - 15
+     - The static error at the range ends is close to the pair's upper LSB.
+     - costs margin
+     - The line bench prints the static end error in mV; its cause is in
+       :doc:`failures`.
+     - Line bench, ss_hot, extracted, scratch run: 4.5 and 3.9 mV at codes 0
+       and 255 against 3 mV; unmet, and the crossing is not read yet.
+   * - 16
+     - Pair test mode with pol held low never closes the IPMUX's cross
+       switches.
+     - measures the wrong thing
+     - Not built yet (dot-inversion pair).
+     - Not run.
+   * - 17
+     - A drawn DAC's flat netlist breaks the benches that read string nodes
+       by path.
+     - breaks rows
+     - Not built yet (drawn DAC).
+     - Not run.
