@@ -18,21 +18,18 @@ XMNB2 vbnc vbnc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12 nf=1 ad=0.1218 
 XMNB3 vbpc vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 0.5 uA
 XMPB3 vbpc vbpc vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=10 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ one vdsat below the mirror's gate
 
-* class-AB reference stacks, opened during isolation
+* class-AB reference legs, opened during isolation
+* Each leg feeds a stack of replicas drawn beside the drivers in kimo_buffer.
 * The switches open each stack's 0.5 uA leg while isolated. A trickle leg of
 * about a sixth of it stays on, so the stack holds within about 0.3 V however
 * long the isolation lasts; without it vabn falls to about 0.2 V.
 XMPB4 ab1 ibias vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=4 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ 0.42 uA, 0.5 uA with the trickle
 XMPBS1 vabn iso ab1 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cut switch
 XMPBT vabn ibias vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=6 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 80 nA trickle, holds vabn while cut
-XMNB5 vabn vabn ab2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ replica of MN10
-XMNB6 ab2 ab2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16   $ two MND1 fingers, MND1/24 sets 12 uA
 XMNB7 ab3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 0.42 uA, 0.5 uA with the trickle
 XMNBS2 vabp iso_b ab3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cut switch
 XMNBT1 vabp vbn ab5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 80 nA trickle, holds vabp while cut
 XMNBT2 ab5 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ second half of the 40 um trickle
-XMPB8 vabp vabp ab4 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ replica of MP10
-XMPB9 ab4 ab4 vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16   $ two MPD1 fingers, MPD1/24 sets 12 uA
 
 * hold capacitors
 XCH1 vabn vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6   $ 70 fF slows vabn's droop while cut

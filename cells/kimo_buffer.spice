@@ -56,9 +56,17 @@ XMN9 x1 vabn y1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd
 * MPFS and MNFS open the control during isolation, because the rails on pup and
 * pdn would otherwise turn MP10 and MN10 hard on.
 XMPFS ft iso pup vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 1 uA at a few mV
-XMP10 fb vabp ft vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 0.5 uA, pairs with MPB9 of kimo_bias
-XMN10 ft vabn fb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 0.5 uA, pairs with MNB5 of kimo_bias
+XMP10 fb vabp ft vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 0.5 uA, pairs with MPB8
+XMN10 ft vabn fb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 0.5 uA, pairs with MNB5
 XMNFS pdn iso_b fb vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1 uA at a few mV
+
+* class-AB reference stacks, fed by kimo_bias
+* Drawn inside the driver rows and beside MP10 and MN10, so that the drivers'
+* 12 uA follows the copies they are drawn with.
+XMNB5 vabn vabn ab2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ replica of MN10
+XMNB6 ab2 ab2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16   $ two MND1 fingers, MND1/24 sets 12 uA
+XMPB8 vabp vabp ab4 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ replica of MP10
+XMPB9 ab4 ab4 vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16   $ two MPD1 fingers, MPD1/24 sets 12 uA
 
 * output drivers
 XMPD1 out pup vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=48 l=1 nf=48 ad=6.96 as=7.25 pd=61.92 ps=64.5   $ 12 uA at gm/ID 15, 3 mA at full drive, L=1 keeps DIBL off the ratio, 1 um fingers as MPC

@@ -35,6 +35,10 @@ DEVICES = {
     "MP10": ("p", 4, 2, 1, "fb", "vabp", "ft"),
     "MN10": ("n", 2, 2, 1, "ft", "vabn", "fb"),
     "MNFS": ("n", 1, 0.5, 1, "pdn", "iso_b", "fb"),
+    "MNB5": ("n", 2, 2, 1, "vabn", "vabn", "ab2"),
+    "MNB6": ("n", 1, 1, 2, "ab2", "ab2", "vss"),
+    "MPB8": ("p", 4, 2, 1, "vabp", "vabp", "ab4"),
+    "MPB9": ("p", 2, 1, 2, "ab4", "ab4", "vdd2"),
     "MPD1": ("p", 48, 1, 48, "out", "pup", "vdd2"),
     "MND1": ("n", 24, 1, 48, "out", "pdn", "vss"),
     "MPISW": ("p", 2, 0.5, 1, "pup", "iso_b", "vdd2"),
@@ -73,17 +77,15 @@ PORTS = "inp inn out iso iso_b vbn vbnc vbp vbpc vabn vabp vdd2 vss".split()
 # inner nets labelled too, so that a deck may still reach them in a faulty copy
 INNER = ["pup", "pdn"]
 
-# The input pairs' end dummies are short, since dummies of the pairs' own 8 um
-# would make each pair row 16 um longer.
-DUMMY_L = 1
+# A dummy (D) takes the length of the device beside it.
 
 # rows from the bottom up: a name, islands of fingers split by |, where D is a dummy, then the
 # nets of the m2 tracks above the row (sources and drains) and below it (gates)
 PMOS_ROWS = [
     ("mirror_a", "MP7 | MP5 MP6 | MP8 MPCS", ["f1", "vdd2", "f2", "pm", "pup"], ["x1", "vbpc", "iso"]),
-    ("mirror_b", "MP6 MP5 | MP10 | MPFS | MPF1C MPF1C MPF1C MPF1C MPF1C | MPEQ", ["f2", "vdd2", "f1", "fb", "ft", "pup", "m1"], ["x1", "vabp", "iso", "iso_b"]),
-    ("pdrive_a", "MPD1 " * 24 + "| MPC", ["vdd2", "out", "na", "xr"], ["pup"]),
-    ("pdrive_b", "MPD1 " * 24 + "| MPISW", ["out", "vdd2"], ["pup", "iso_b"]),
+    ("mirror_b", "MP6 MP5 | MPB8 | MP10 | MPFS | MPF1C MPF1C MPF1C MPF1C MPF1C | MPEQ", ["f2", "vdd2", "f1", "ab4", "fb", "ft", "pup", "m1"], ["x1", "vabp", "iso", "iso_b"]),
+    ("pdrive_a", "MPD1 " * 12 + "| D MPC D | " + "MPD1 " * 12, ["vdd2", "out", "na", "xr"], ["pup"]),
+    ("pdrive_b", "MPD1 " * 12 + "MPB9 MPB9 " + "MPD1 " * 12 + "| MPISW", ["out", "vdd2", "ab4"], ["pup", "iso_b"]),
     "tap",
     ("pcopy", "MPAD" + " MPT1A" * 10 + " MPT1B" * 10 + " | MPF1 MPCD MPCD MPF2", ["vdd2", "csp", "nc", "m1", "f2"], ["pa", "pc"]),
     ("pair_a", "D MP1 MP1 MP2 MP2 D", ["csp", "g2", "g1"], ["inp", "inn"]),
@@ -93,9 +95,9 @@ PMOS_ROWS = [
 ]
 NMOS_ROWS = [
     ("sources_a", "MN9 MN7 MN5 MN6 MN8 MNCS", ["x1", "y1", "g1", "vss", "g2", "pn", "pdn"], ["vabn", "vbnc", "vbn", "iso_b"]),
-    ("sources_b", "MGC2 MN6 MN5 MGC1 | MN10 | MNFS | MNEQ", ["g2", "vss", "g1", "ft", "fb", "pdn"], ["vbn", "vabn", "iso_b", "iso"]),
-    ("ndrive_a", "MND1 " * 24 + "| MNC", ["vss", "out", "pa", "yf"], ["pdn"]),
-    ("ndrive_b", "MND1 " * 24 + "| MNISW", ["out", "vss"], ["pdn", "iso"]),
+    ("sources_b", "MGC2 MN6 MN5 MGC1 | MNB5 | MN10 | MNFS | MNEQ", ["g2", "vss", "g1", "ab2", "ft", "fb", "pdn"], ["vbn", "vabn", "iso_b", "iso"]),
+    ("ndrive_a", "MND1 " * 12 + "| D MNC D | " + "MND1 " * 12, ["vss", "out", "pa", "yf"], ["pdn"]),
+    ("ndrive_b", "MND1 " * 12 + "MNB6 MNB6 " + "MND1 " * 12 + "| MNISW", ["out", "vss", "ab2"], ["pdn", "iso"]),
     "tap",
     ("ncopy", "MNAD" + " MNT1A" * 10 + " MNT1B" * 10 + " | MNG1 MNCD MNCD MNG2", ["vss", "csn", "pc", "g1", "g2"], ["na", "nc"]),
     ("npair_a", "D MN1 MN1 MN2 MN2 D", ["csn", "f2", "f1"], ["inp", "inn"]),
@@ -110,12 +112,12 @@ STRAPS = {
     "p": {
         "f2": 36.2, "g1": 36.2, "x1": 35.5, "ft": 35.5, "iso_b": 29.2, "pa": 35.5, "f1": 34.8, "nc": 34.8, "inn": 34.8,
         "fb": 34.1, "na": 34.1, "pc": 34.1, "inp": 34.1, "iso": 29.9, "g2": 33.4, "out": 32.7,
-        "vabp": 32.0, "m1": 32.0, "pup": 31.3, "csp": 31.3, "xr": 30.6,
+        "vabp": 32.0, "m1": 32.0, "ab4": 28.5, "pup": 31.3, "csp": 31.3, "xr": 30.6,
     },
     "n": {
         "g2": 0.2, "x1": 0.9, "iso_b": 7.9, "pa": 0.9, "nc": 0.9, "inn": 0.9, "y1": 1.6, "ft": 1.6, "na": 1.6,
         "g1": 2.3, "fb": 3.0, "f1": 3.0, "vabn": 3.0, "iso": 8.6, "pc": 3.7, "inp": 3.7, "f2": 4.4, "pdn": 4.4,
-        "out": 5.1, "vbn": 5.8, "yf": 6.5, "csn": 7.2,
+        "out": 5.1, "ab2": 9.3, "vbn": 5.8, "yf": 6.5, "csn": 7.2,
     },
 }
 
@@ -210,6 +212,15 @@ class Row:
 
     def orient(self, names):
         """Each finger as (device, L, (left, gate, right)), turned so that neighbours share their diffusion."""
+        def beside(at):
+            for step in (1, -1):
+                k = at + step
+                while 0 <= k < len(names):
+                    if names[k] != "D":
+                        return DEVICES[names[k]][2]
+                    k += step
+            raise SystemExit(f"layout: the dummies {' '.join(names)} have no device beside them")
+
         def fit(at, left):
             if at == len(names):
                 return []
@@ -219,7 +230,7 @@ class Row:
                 if rest is None:
                     return None
                 net = left or rest[0][2][0]
-                return [("D", DUMMY_L, (net, net, net))] + rest
+                return [("D", beside(at), (net, net, net))] + rest
             kind, _, length, _, drain, gate, source = DEVICES[name]
             if kind != self.kind:
                 raise SystemExit(f"layout: {name} is not a {self.kind}fet")
@@ -271,10 +282,10 @@ class Row:
                     track = y + self.bottom_y[net]
                     art.box(M1, middle - 115, track, middle + 115, y - 220, net)
                     pads.append((net, middle, track))
-                elif net == regions[n]:
+                elif net == tied_net(regions[n]):
                     art.box(M1, centres[n], y - 510, middle + 115, y - 220, net)
                     regions[n] = (net, "tie")
-                elif net == regions[n + 1]:
+                elif net == tied_net(regions[n + 1]):
                     art.box(M1, middle - 115, y - 510, centres[n + 1], y - 220, net)
                     regions[n + 1] = (net, "tie")
                 else:
@@ -327,6 +338,10 @@ class Row:
                         art.box(M1, a, py - 160, b, py + 160, net)
         self.end = at - ISLAND_GAP
         return reach
+
+
+def tied_net(region):
+    return region[0] if isinstance(region, tuple) else region
 
 
 def draw_ring(art, kind, x0, y0, x1, y1, net, strips=()):
