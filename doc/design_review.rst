@@ -307,10 +307,10 @@ named bench or deck that CI does not repeat.
      - The class-AB bias drooped while isolated, so release got slower the
        longer isolation lasted.
      - costs settle
-     - An 80 nA trickle leg in each class-AB stack, with the main legs trimmed
-       so that the driving current is unchanged; the settle bench releases
-       after 41.4 us of isolation at every corner.
-     - Scratch operating-point deck: the stacks hold within 0.21 to 0.29 V.
+     - A trickle leg of 70 to 90 nA in each class-AB stack, with the main
+       legs trimmed so that the driving current is unchanged; the settle bench
+       releases after 41.4 us of isolation at every corner.
+     - Scratch operating-point deck: the stacks hold within 0.26 to 0.34 V.
        Settle bench, ss_hot, extracted: 1.866 us after 41.4 us before, 1.752
        us now, equal to the short release.
    * - 6

@@ -249,10 +249,13 @@ release. With the settle bench's new release after 41.4 us of isolation the
 rising release took 1.866 us at ss_hot against 1.807 us after 1.4 us (buffer
 extracted, scratch runs of the settle bench). A trickle leg of about 80 nA now
 stays on in each stack (XMPBT, XMNBT1 and XMNBT2), and the main legs are
-trimmed to 0.42 uA so that the driving current is unchanged. While isolated
-vabn and vabp now stay within 0.21 to 0.29 V of their driving levels at tt,
-ss_hot and ff_hot (scratch operating-point deck, schematic), and both
-releases read 1.757 us.
+trimmed so that each stack carries the 0.61 and 0.58 uA it carried before
+and the drivers' rest current is unchanged (13.58 uA at tt, scratch
+operating-point deck; the first trim, by width ratio alone, raised the
+quiescent current by 1.5 uA). While isolated vabn and vabp now stay within
+0.26 to 0.34 V of their driving levels at tt and ff_hot (same deck,
+schematic), and in a scratch run of the settle bench with the first trim the
+long and short releases both read 1.757 us at ss_hot.
 
 Static error at the range ends
 ------------------------------

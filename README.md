@@ -34,8 +34,8 @@ them, and doc/failures.rst each design failure with its cause and fix.
 | kimo_level_shifter | cells/kimo_level_shifter.spice | 1.8 V input inverter, 5 V latch with set and reset, 5 V output inverters, MIM power-up preset (ports up and down) |
 | kimo_vdd_sense | cells/kimo_vdd_sense.spice | holds the iso shifter set and the cs shifter reset while VDD is below about 1 V |
 | kimo_rdac | cells/kimo_rdac.spice | 255 res_high_po units of 500 ohm, 8-level tree of 5 V transmission gates, LSB at the string |
-| kimo_buffer | cells/kimo_buffer.spice, layout/kimo_buffer.py | NMOS and PMOS input pairs, current-copying auxiliary tails, folded-cascode summing with clamped fold nodes, floating class-AB control, MPD1/MND1, cascoded Miller compensation in MIM, MPISW/MNISW; drawn and extracted |
-| kimo_bias | cells/kimo_bias.spice | bias voltages from the 1 uA reference; opens the class-AB reference legs while isolated |
+| kimo_buffer | cells/kimo_buffer.spice, layout/kimo_buffer.py | NMOS and PMOS input pairs, current-copying auxiliary tails, folded-cascode summing with clamped fold nodes, floating class-AB control with its replica stacks, MPD1/MND1, cascoded Miller compensation in MIM, MPISW/MNISW, Miller plates held and tails cut while isolated; drawn and extracted |
+| kimo_bias | cells/kimo_bias.spice | bias voltages from the 1 uA reference; class-AB reference legs, cut to a trickle while isolated |
 | kimo_share | cells/kimo_share.spice | 5 V transmission gate to the neighbour column |
 | kimo_channel | cells/kimo_channel.spice | the analog top: ten level shifters, sensor, DAC, bias, buffer and share switch |
 | kimo_sequencer | rtl/kimo_sequencer.sv | mission pass-through and the production test sequence |
@@ -164,12 +164,15 @@ linearity-mismatch`) and the fast linearity bench's agreement with the
 layout/kimo_buffer.py draws the buffer core with gdstk from the kit's layer
 numbers (`make layout` writes build/gds/kimo_buffer.gds; `make doc/layout.png`
 draws the picture with KLayout). The input pairs are common-centroid rows with
-dummies, the summing mirror and bottom sources are cross-coupled quads, the
-drivers are rows of 1 um (PMOS) and 0.5 um (NMOS) fingers with the copy
-fingers and switches at the row ends, each well has its guard ring, and the
-Miller capacitors are one MIM band. signoff gives an area of 5520 um2 (about
-80 by 69 um) and 839 fF of extracted wiring capacitance, of which 253 fF is
-the n-well to the substrate. Its DRC runs the kit's rule decks without the
+dummies of their own 8 um length, the summing mirror and bottom sources are
+cross-coupled quads, and the drivers are rows of 1 um (PMOS) and 0.5 um (NMOS)
+fingers. Each boost copy (MPC, MNC) sits between two dummies in the middle of
+its driver row, and the two replica fingers that set the drivers' rest
+current (MPB9, MNB6) share the diffusion of the driver fingers on both sides;
+their stacked replicas of the class-AB control (MPB8, MNB5) sit beside MP10
+and MN10. Each well has its guard ring, and the Miller capacitors are one MIM
+band. The kimo_buffer sign-off gives the area (7637 um2 in the run of this
+landing's drawing). Its DRC runs the kit's rule decks without the
 density and antenna rules, which signoff runs only where a cell asks for them
 (density) or not at all (antenna); neither was run on the buffer.
 
