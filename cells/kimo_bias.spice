@@ -26,7 +26,7 @@ XMPB3 vbpc vbpc vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=10 nf=1 ad=0.174 
 XMPB4 ab1 ibias vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=4 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ 0.54 uA, 0.61 uA with the trickle as before it
 XMPBS1 vabn iso ab1 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cut switch
 XMPBT vabn ibias vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 70 nA trickle, holds vabn while cut
-XMNB7 ab3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.43 l=8 nf=1 ad=0.1247 as=0.1247 pd=1.44 ps=1.44   $ 0.49 uA, 0.58 uA with the trickle as before it
+XMNB7 ab3 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 0.48 uA, 0.57 uA with the trickle
 XMNBS2 vabp iso_b ab3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cut switch
 XMNBT1 vabp vbn ab5 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 90 nA trickle, holds vabp while cut
 XMNBT2 ab5 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ second half of the 40 um trickle

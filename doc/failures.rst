@@ -249,8 +249,8 @@ release. With the settle bench's new release after 41.4 us of isolation the
 rising release took 1.866 us at ss_hot against 1.807 us after 1.4 us (buffer
 extracted, scratch runs of the settle bench). A trickle leg of about 80 nA now
 stays on in each stack (XMPBT, XMNBT1 and XMNBT2), and the main legs are
-trimmed so that each stack carries the 0.61 and 0.58 uA it carried before
-and the drivers' rest current is unchanged (13.58 uA at tt, scratch
+trimmed so that each stack carries about the 0.61 and 0.58 uA it carried
+before and the drivers' rest current is unchanged (13.58 uA at tt, scratch
 operating-point deck; the first trim, by width ratio alone, raised the
 quiescent current by 1.5 uA). While isolated vabn and vabp now stay within
 0.26 to 0.34 V of their driving levels at tt and ff_hot (same deck,
