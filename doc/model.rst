@@ -52,9 +52,10 @@ full-scale edge.
 
 The pad is driven from ``y`` through ``output_resistance`` (10 ohm) while iso
 is low. While iso is high it sees only the leakage conductances
-``leak_to_vdd2`` and ``leak_to_vss``, and cs closes ``share_resistance`` to
-the neighbour. The boost is not cut during isolation, because the transistors'
-release onto a falling step starts at the boosted rate (below).
+``leak_to_vdd2`` and ``leak_to_vss``, which hold the buffer's and the open
+share switch's leakage together, and cs closes ``share_resistance`` to the
+neighbour. The boost is not cut during isolation, so a release starts at the boosted
+rate once the enable state lets it act.
 
 Parameters and where they come from
 -----------------------------------
@@ -75,7 +76,7 @@ blocks are schematic. Nothing is read from another bench.
    * - ``offset_low``, ``offset_mid``, ``offset_high``
      - ``blocks_op.sp``: kimo_buffer and kimo_bias in unity gain at codes 0, 128 and 255
    * - ``leak_to_vdd2``, ``leak_to_vss``
-     - ``blocks_op.sp``: isolated buffer with its pad forced to 0 V and to VDD2
+     - ``blocks_op.sp``: isolated buffer and open kimo_share on one pad, forced to 0 V with the neighbour at VDD2 and to VDD2 with the neighbour at 0 V
    * - ``share_resistance``
      - ``blocks_op.sp``: kimo_share closed at mid-supply, 100 mV across it
    * - ``slew_rise``, ``slew_fall``
@@ -85,24 +86,60 @@ blocks are schematic. Nothing is read from another bench.
    * - ``dead_tau_rise``, ``dead_tau_fall``
      - fitted to the far end of ``blocks_step.sp``'s two release edges
 
-``blocks_step.sp`` drives buffer and bias on the panel line with the settle
-bench's timing: code edges at 1 and 6 us, then releases onto full-scale steps
-at 12.4 and 18.4 us after 1.4 us of isolation. Each fit is a Nelder-Mead search
-with a fixed count of model runs (120 for the code edges, 40 for the
-releases) of ``model_step.sp``, the model on the same stimulus. Its cost is the
-squared error of the crossings at 10, 50 and 90 % and of the settling to 1 %
-and 0.1 % of full scale, each relative to the edge's settling time, with the
-0.1 % settling weighted three times.
+The leakage runs set the neighbour at the rail opposite the force, as the
+tester bench does, so the share switch adds its worst leakage to the
+buffer's. The current out of the pad at 0 V comes from VDD2 and sets
+``leak_to_vdd2``, and the current into the pad at VDD2 goes to ground and sets
+``leak_to_vss``, each divided by VDD2. Both currents are positive in a working
+channel. A reading of zero or less stops the bench, because it means a wrong
+sign or a pad that is not connected.
 
-The bench then runs benches/settle.sp twice, once with the transistors and
-once with the model in place of kimo_channel, and prints
-``settle_error_pct``, the worst of the four edges' ``|t_model - t_transistors| /
-t_transistors``. It also runs the model over the full code ramp
-(``model_ramp.sp``): code k in line period k for all 256 codes, each period
-isolating, sharing with a neighbour held at the full-scale level opposite the
-column's half of the range, releasing at 1.4 us and driving until 5 us. It
-prints ``ramp_settle_us``, the worst settling after release to 0.1 % of full
-scale, and ``slew_vus``, the slower of the two extracted slew rates.
+``blocks_step.sp`` drives buffer and bias on the panel line with the settle
+bench's first four edges: code edges at 1 and 6 us, then releases onto
+full-scale steps at 12.4 and 18.4 us after 1.4 us of isolation. Each fit is a
+Nelder-Mead search with a fixed count of model runs (120 for the code edges,
+40 for the releases) of ``model_step.sp``, the model on the same stimulus. Its
+cost is the squared error of the crossings at 10, 50 and 90 % and of the
+settling to 1 % and 0.1 % of full scale, each relative to the edge's settling
+time, with the 0.1 % settling weighted three times.
+
+Comparison and code ramp
+------------------------
+
+The bench runs benches/settle.sp twice, once with the transistors and once
+with the model in place of kimo_channel, and prints ``settle_error_pct``, the
+worst of the four edges' ``|t_model - t_transistors| / t_transistors``. The
+settle bench's fifth edge, a release after 41.4 us of isolation, is printed
+beside them but is not in the figure, because the fit has no long isolation
+to learn from.
+
+The bench also runs the model over the full code ramp (``model_ramp.sp``),
+code k in line period k for all 256 codes. Each period isolates at its start,
+shares with the neighbour from 0.2 to 1.2 us, releases at 1.4 us and drives
+until 5 us. The neighbour is a second panel line, driven through 1 kohm to
+the full-scale level opposite the column's half of the range while the column
+drives, and cut off while it is isolated, as in the line bench. Each release
+therefore starts from the charge-shared level, half-way between the last code
+and the neighbour, and steps by up to half of full scale. The bench prints
+``ramp_settle_us``, the worst settling after release to 0.1 % of full scale
+(the settling band), and ``slew_vus``, the slower of the two extracted slew
+rates.
+
+The ramp's settling is taken against the level that each period ends at, so
+the bench also checks where the far end lands, and stops with the failing
+figure printed when either check fails:
+
+- Each period's end level must lie within the settling band (4.6 mV at VDD2 =
+  5 V) of its tap plus the offset of its third of the range. Once settled the
+  model holds that level to well under a microvolt, and a period leaves
+  3.6 us for a settling of under 2.5 us, so a larger error is a fault of the
+  model or its stimulus. One tap is 3.9 bands, so a period that settles onto
+  a neighbouring tap fails.
+- The far end just before each release must lie within the same band of the
+  mean of the last period's end level and the neighbour's level. The two
+  lines are equal, and they share for 1 us through about 4.5 kohm, so they
+  meet to within a few microvolts. A share that never happened would leave
+  the far end 1.1 V or more from that mean.
 
 Rows
 ----
@@ -117,113 +154,40 @@ dead time and 1.1 us to linear settling, so slewing has 1.0 us.
 Results
 -------
 
-Figures of the CI run of ``.ci/run`` on a clean clone of this landing
-(``signoff run signoff/kimo.toml``, model bench at each corner; the
-transistors are the extracted buffer with the other blocks as schematics):
+The table is generated by ``model/model_table.py`` from the logs of the model
+bench's runs, and its caption names the command that made them. The copy
+here comes from a scratch run at tt alone, of the buffer and bias as
+committed at fb7183d with this model bench. The CI run's figures at every
+corner are to replace it, with ``python3 model/model_table.py
+build/signoff/kimo doc/model_results.rst --made-by "signoff run
+signoff/kimo.toml"``. The transistors are the extracted buffer with the
+other blocks as schematics, and the model is fitted at the same corner.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 16 16 16 16
+.. include:: model_results.rst
 
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-   * - transistors, code rise / fall (us)
-     - 1.496 / 1.255
-     - 1.462 / 1.106
-     - 1.681 / 1.369
-     - 1.536 / 1.367
-   * - model, code rise / fall (us)
-     - 1.417 / 1.319
-     - 1.311 / 1.147
-     - 1.578 / 1.429
-     - 1.479 / 1.421
-   * - transistors, release rise / fall (us)
-     - 1.579 / 1.173
-     - 1.521 / 1.035
-     - 1.807 / 1.230
-     - 1.654 / 1.262
-   * - model, release rise / fall (us)
-     - 1.544 / 1.252
-     - 1.459 / 1.042
-     - 1.769 / 1.368
-     - 1.646 / 1.372
-   * - ``settle_error_pct`` (limit 15 %)
-     - 6.8
-     - 10.3
-     - 11.2
-     - 8.7
-   * - ``ramp_settle_us`` (limit 2.5 us)
-     - 1.544
-     - 1.458
-     - 1.768
-     - 1.645
-   * - ``slew_vus``, rise / fall (limit 4.6 V/us)
-     - 6.10 / 7.15
-     - 5.39 / 6.91
-     - 5.10 / 6.24
-     - 6.86 / 7.52
-   * - ``dead_tau_rise`` / ``dead_tau_fall`` (ns)
-     - 196 / 0.01
-     - 256 / 0.10
-     - 258 / 0.02
-     - 220 / 0.10
+At tt the ramp's worst settling is at code 255, the release from about 2.5 V
+to 4.8 V. The far end's level just before release runs from 1.35 to 3.64 V
+over the ramp, and meets the mean of column and neighbour to within 2 uV at
+every code but 128, where it is 1.03 mV off because the neighbour's source
+steps to its new level as its switch opens.
 
-The worst edge is the falling release at ss_hot, where the model is 11.2 %
-slow; at ss_cold it is the rising code edge, 10.3 % fast. The ramp's worst
-settling is at code 255 at every corner. The fitted falling dead time is under
-0.1 ns at every corner: the falling release needs none.
+In the CI run of the previous landing the ramp settled in 1.544 us at tt,
+because its neighbour was driven throughout each isolation instead of being
+cut off. Every share then ended at a full-scale level, every release was a
+full-scale step, and the ramp repeated the settle bench's rising release.
 
 Release dead time
 -----------------
 
 The release edges are where a model fitted on code edges alone goes wrong.
-The transistors' rising release waits about 0.2 us before the drivers act,
-while the falling release starts earlier than a falling code edge, because
-the boost comes on at once from the isolated state. The bench also runs the
-fitted model with both dead times set to 1 ps and prints the release edges'
-errors, which shows what the enable state buys.
-
-The same CI run, the rising and falling release edges of the fitted model
-against the same model with both dead times set to 1 ps:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 16 16 16 16
-
-   * - Release edge, model error against the transistors
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-   * - rising, with the dead-time state
-     - -2.2 %
-     - -4.1 %
-     - -2.1 %
-     - -0.5 %
-   * - rising, without dead time
-     - -14.5 %
-     - -20.7 %
-     - -16.1 %
-     - -13.5 %
-   * - falling, with the dead-time state
-     - +6.8 %
-     - +0.7 %
-     - +11.2 %
-     - +8.7 %
-   * - falling, without dead time
-     - +6.8 %
-     - +0.7 %
-     - +11.2 %
-     - +8.7 %
-
-Without the dead-time state the rising release alone would miss the 15 % limit
-at ss_cold and ss_hot, and come within 1.5 points of it at the other two. The
-falling release is unchanged, since its fitted dead time is already under 0.1
-ns; what is left on it is the boost starting at once from the isolated state,
-which the model follows only in part.
+After a release the transistors wait before the drivers act, so a release
+settles about 0.1 us later than a code edge in the same direction. The model
+carries this as the enable state, with its own time constant for each
+direction. The bench also runs the fitted model with both dead times set to
+1 ps and prints the release edges' errors (the table's row without dead
+time), which shows what the enable state buys. In the run above the fit gives
+146 ns rising and 81 ns falling. Without them the rising release is 11.6 %
+fast and the falling one 7.3 % fast, and with them 2.3 % and 1.7 % fast.
 
 Planted fault
 -------------
@@ -232,20 +196,22 @@ Planted fault
 diode at twice the mirror unit's width, so every mirror in the buffer copies
 half its current. It halves the tails and the boost limits, and so the slew
 that the model bench extracts, and the ``[[fault]]`` entry holds it to failing
-``model_slew``. A scratch run of the model bench on a patched copy at ss_hot
-gave 3.01 V/us rising and 3.99 V/us falling (5.10 and 6.24 V/us without the
-patch), with ``ramp_settle_us`` at 2.51 us and ``settle_error_pct`` at 8.4 %:
-the model still follows the slower transistors. In the CI run of this landing
-signoff's faults check applied the patch and read ``model_slew`` from 3.01 to
-4.00 V/us over the four corners, so the fault is caught at all four.
+``model_slew``. A scratch run of the model bench at tt on a patched copy of
+the same tree gave 3.63 V/us rising and 4.00 V/us falling (6.13 and
+6.53 V/us without the patch), with ``ramp_settle_us`` at 1.62 us and
+``settle_error_pct`` at 2.8 %. The model still follows the slower
+transistors, and ``model_slew`` is missed. The other corners were not run on
+the patched copy. signoff's faults check runs the patch at every corner in
+CI.
 
 Running it
 ----------
 
 ``signoff sim signoff/kimo.toml model --corner tt`` runs one corner in about
-two minutes on one core, 70 s of it the transistor settle run. Each run leaves
-its decks, logs and fitted model (``model_channel.spice``) in its own folder.
-``tests/test_model.py`` checks the measurements and the fit on signals with
-known answers, and compiles and runs the Verilog-A model on a short deck
-(``tests/cases/model_response.sp``) for its tap selection, slew rate and
-leakage.
+three minutes on one core (3 min 16 s in the scratch run above), most of it
+the transistor settle run. Each run leaves its decks, logs and fitted model
+(``model_channel.spice``) in its own folder. ``tests/test_model.py`` checks
+the measurements, the fit and the ramp's level checks on signals with known
+answers, reads a bench log into the results table, and compiles and runs the
+Verilog-A model on a short deck (``tests/cases/model_response.sp``) for its
+tap selection, slew rate and leakage at both rails.

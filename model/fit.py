@@ -198,6 +198,20 @@ def nelder_mead(function, start, steps, evaluations):
     return points[best], values[best]
 
 
+def leakage_conductances(leak_at_vss, leak_at_vdd2, vdd2):
+    """The model's isolated leakage conductances from the pad currents at the two rails.
+
+    leak_at_vss flows out of the pad held at 0 V and leak_at_vdd2 into the pad
+    held at VDD2, so each is positive in a working circuit; a reading of zero
+    or less means a wrong sign or a pad that is not connected."""
+    if not math.isfinite(vdd2) or vdd2 <= 0:
+        raise MeasureError(f"VDD2 is {vdd2} V")
+    for name, value in (("leak_at_vss", leak_at_vss), ("leak_at_vdd2", leak_at_vdd2)):
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"{name} is {value} A; an isolated pad held at a rail must leak away from it")
+    return {"leak_to_vdd2": leak_at_vss / vdd2, "leak_to_vss": leak_at_vdd2 / vdd2}
+
+
 def settle_error_pct(model, transistors):
     """Worst relative error of the model's settling times, over the edges, in percent."""
     worst = None
@@ -214,6 +228,47 @@ def ramp_settling(time, volts, releases, ends, band):
     if len(releases) != len(ends) or not len(releases):
         raise MeasureError("periods do not match")
     return [settle_time(time, volts, start, end, band) for start, end in zip(releases, ends)]
+
+
+# the model's offset steps, as in kimo_channel.va: offset_low below code 86,
+# offset_mid from 86 to 170, offset_high from 171
+OFFSET_STEPS = (86, 171)
+
+
+def expected_levels(table, offsets):
+    """Tap plus offset for every code, the level that each period of the ramp must end at."""
+    table = np.asarray(table, dtype=float)
+    codes = np.arange(len(table))
+    low, mid, high = (offsets[name] for name in ("offset_low", "offset_mid", "offset_high"))
+    offset = np.where(codes < OFFSET_STEPS[0], low, np.where(codes < OFFSET_STEPS[1], mid, high))
+    return table + offset
+
+
+def levels_before(time, volts, moments):
+    """Level just before each moment, averaged over the final window as the settling takes it."""
+    if not len(moments):
+        raise MeasureError("no periods")
+    return np.array([final_level(time, volts, moment) for moment in moments])
+
+
+def end_level_error(levels, expected):
+    """Worst distance of the periods' end levels from their expected levels, and its code."""
+    levels, expected = np.asarray(levels, dtype=float), np.asarray(expected, dtype=float)
+    if levels.shape != expected.shape or not levels.size:
+        raise MeasureError(f"{levels.size} end levels against {expected.size} expected")
+    if not np.all(np.isfinite(levels)):
+        raise MeasureError("an end level is not finite")
+    errors = np.abs(levels - expected)
+    code = int(np.argmax(errors))
+    return float(errors[code]), code
+
+
+def shared_levels(column, neighbour):
+    """Charge-shared level of two equal lines, one at each given level."""
+    column, neighbour = np.asarray(column, dtype=float), np.asarray(neighbour, dtype=float)
+    if column.shape != neighbour.shape:
+        raise MeasureError(f"{column.size} column levels against {neighbour.size} neighbour levels")
+    return (column + neighbour) / 2
 
 
 def ramp_settling_summary(times):

@@ -18,6 +18,12 @@ SETTLE_DECK = ROOT / "benches" / "settle.sp"
 PERIOD = 5e-6
 RELEASE = 1.4e-6
 CODES = 256
+# settling band of the ramp, as a share of full scale, and the tolerance on
+# each period's end level and shared level
+BAND_SHARE = 0.001
+# The settle bench's release after a long isolation is printed beside the
+# four edges that the fit and the agreement figure use.
+LONG_RELEASE = ("settle_release_long_us",)
 # model evaluations allowed to each stage of the fit
 CODE_FIT_EVALUATIONS = 120
 RELEASE_FIT_EVALUATIONS = 40
@@ -85,7 +91,7 @@ def block_operating_points(env):
     prints = "\n".join(f"let {name} = v({fit.string_node(code)})\nprint {name}"
                        for code, name in enumerate(taps))
     deck = render((DECKS / "blocks_op.sp").read_text(), env["dir"] / "blocks_op.sp",
-                  HEADER=env["header"], NETLIST=env["netlist"], TAP_PRINTS=prints)
+                  HEADER=env["header"], NETLIST=env["netlist"], ROOT=ROOT, TAP_PRINTS=prints)
     text = ngspice(deck, env["dir"])
     values = fit.parse_prints(text, taps + ["offset_low", "offset_mid", "offset_high",
                                             "leak_at_vss", "leak_at_vdd2", "share_resistance"])
@@ -183,25 +189,31 @@ def fit_stage(env, table, parameters, spec, edges, target, evaluations, full_sca
 # settle runs
 
 def settle_deck(env, path, model=None):
+    """The settle bench with the transistors, or with the model and the
+    supply parameters that signoff's header would set."""
     text = SETTLE_DECK.read_text()
     replacements = {
         ".include ../cells/kimo_channel.spice\n":
-            (f".include {model}\n" if model else
+            (f".param vdd={env['vdd']} vdd_logic={env['vdd_logic']}\n.include {model}\n" if model else
              f".include {env['header']}\n.include {env['netlist']}\n"
              f".include {ROOT}/cells/kimo_channel.spice\n"),
         ".include lib/buffer_start.sp\n": "" if model else f".include {ROOT}/benches/lib/buffer_start.sp\n",
         ".include lib/": f".include {ROOT}/benches/lib/",
-        ".param vdd=5 vdd_logic=1.8\n": f".param vdd={env['vdd']} vdd_logic={env['vdd_logic']}\n",
     }
     for old, new in replacements.items():
         if old not in text:
             raise BenchError(f"settle deck has no line {old.strip()!r}")
         text = text.replace(old, new)
     path.write_text(text)
-    return fit.parse_prints(ngspice(path, env["dir"]), fit.SETTLE_FIGURES)
+    return fit.parse_prints(ngspice(path, env["dir"]), fit.SETTLE_FIGURES + LONG_RELEASE)
 
 
 # full code ramp
+
+def neighbour_levels(table):
+    """The neighbour's driven level in each period: the full-scale end opposite the code's half."""
+    return np.where(np.arange(CODES) < CODES // 2, table[-1], table[0])
+
 
 def ramp_sources(table):
     def pwl(points):
@@ -218,15 +230,16 @@ def ramp_sources(table):
         iso += [(start, 0), (start + edge, 1), (start + RELEASE, 1), (start + RELEASE + edge, 0)]
         cs += [(start + 0.2e-6, 0), (start + 0.2e-6 + edge, 1), (start + 1.2e-6, 1),
                (start + 1.2e-6 + edge, 0)]
-        level = table[-1] if code < CODES // 2 else table[0]
-        neighbour += [(start, neighbour[-1][1]), (start + edge, level)]
+        neighbour += [(start, neighbour[-1][1]), (start + edge, neighbour_levels(table)[code])]
     sources = {f"K{bit}": pwl(points[1:] if points[1][0] == 0 else points)
                for bit, points in enumerate(bits)}
     sources.update(KISO=pwl(iso[1:]), KCS=pwl(cs), NEIGHBOUR=pwl(neighbour[1:]))
     return sources
 
 
-def model_ramp(env, model, table):
+def model_ramp(env, model, table, parameters):
+    """Settling after each release, the worst end level against tap plus offset, and
+    the worst shared level against the mean of column and neighbour."""
     work = env["dir"]
     wave = work / "model_ramp.txt"
     deck = render((DECKS / "model_ramp.sp").read_text(), work / "model_ramp.sp",
@@ -236,8 +249,22 @@ def model_ramp(env, model, table):
     time, (far,) = fit.read_wave(wave, 1)
     releases = [code * PERIOD + RELEASE for code in range(CODES)]
     ends = [(code + 1) * PERIOD - 10e-9 for code in range(CODES)]
-    band = 0.001 * (table[-1] - table[0])
-    return fit.ramp_settling(time, far, releases, ends, band)
+    band = BAND_SHARE * (table[-1] - table[0])
+    settling = fit.ramp_settling(time, far, releases, ends, band)
+    levels = fit.levels_before(time, far, ends)
+    error, code = fit.end_level_error(levels, fit.expected_levels(table, parameters))
+    shared = fit.levels_before(time, far, releases[1:])
+    share_error, share_code = fit.end_level_error(shared, fit.shared_levels(levels[:-1], neighbour_levels(table)[:-1]))
+    print(f"ramp: far end at release from {shared.min():.3f} to {shared.max():.3f} V")
+    return settling, (error, code, band), (share_error, share_code + 1)
+
+
+def check_level(what, error, code, tolerance, lsb):
+    line = (f"ramp: worst {what} {error * 1e3:.3g} mV ({error / lsb:.2g} LSB) at code {code},"
+            f" tolerance {tolerance * 1e3:.3g} mV")
+    print(line)
+    if not error <= tolerance:
+        raise BenchError(f"{line}: over the tolerance")
 
 
 def main():
@@ -255,10 +282,9 @@ def main():
         "offset_high": values["offset_high"],
         "slew_rise": fit.slew_rate(time, near, *fit.EDGES[0][1:]),
         "slew_fall": -fit.slew_rate(time, near, *fit.EDGES[1][1:]),
-        "leak_to_vdd2": max(values["leak_at_vss"], 0.0) / env["vdd"],
-        "leak_to_vss": max(values["leak_at_vdd2"], 0.0) / env["vdd"],
         "share_resistance": values["share_resistance"],
     }
+    parameters.update(fit.leakage_conductances(values["leak_at_vss"], values["leak_at_vdd2"], env["vdd"]))
     parameters.update({name: start for name, _, start, _ in CODE_FIT + RELEASE_FIT})
     for name in ("slew_rise", "slew_fall", "share_resistance"):
         if parameters[name] <= 0:
@@ -275,6 +301,8 @@ def main():
     for name, value in parameters.items():
         print(f"parameter {name} {value:.6g}")
     print(f"string table: tap 0 {table[0]:.6f} V, tap 255 {table[-1]:.6f} V")
+    print(f"isolated leakage, buffer and open share switch: {values['leak_at_vss'] * 1e9:.4g} nA"
+          f" out of the pad at 0 V, {values['leak_at_vdd2'] * 1e9:.4g} nA into it at VDD2")
 
     # transistors and model on the settle bench's stimulus
     model = env["dir"] / "model_channel.spice"
@@ -283,6 +311,9 @@ def main():
     behaviour = settle_deck(env, env["dir"] / "settle_model.sp", model)
     for name in fit.SETTLE_FIGURES:
         print(f"edge {name[7:-3]}: transistors {transistors[name]:.4f} us,"
+              f" model {behaviour[name]:.4f} us")
+    for name in LONG_RELEASE:
+        print(f"edge {name[7:-3]}, not in the figure: transistors {transistors[name]:.4f} us,"
               f" model {behaviour[name]:.4f} us")
 
     # the same model without its dead time, as a fit on code edges alone leaves it
@@ -294,8 +325,24 @@ def main():
         print(f"edge {name[7:-3]} without dead time: model {without[name]:.4f} us, {error:+.1f} %")
 
     # full code ramp
-    settling = fit.ramp_settling_summary(model_ramp(env, model, table))
+    times, (error, code, band), (share_error, share_code) = model_ramp(env, model, table, parameters)
+    settling = fit.ramp_settling_summary(times)
     print(f"ramp: worst settling at code {settling[1]}")
+
+    # The settling is taken against the level that each period ends at, so a
+    # model that settles onto a wrong level would pass it. Once settled the
+    # model holds its tap plus offset to well under a microvolt, and a period
+    # leaves 3.6 us for the settling, so an end level further than the
+    # settling band from it is a fault of the model or the stimulus. One tap
+    # is 3.9 bands.
+    lsb = full_scale / (CODES - 1)
+    check_level("end level from tap plus offset", error, code, band, lsb)
+
+    # Both lines are 50 pF and share for 1 us through about 4.5 kohm, so the
+    # far end reaches their mean to a few microvolts (1 mV at code 128, where
+    # the neighbour's source steps as its switch opens). A share that never
+    # happens leaves it 1.1 V or more away.
+    check_level("shared level from the mean of column and neighbour", share_error, share_code, band, lsb)
 
     print(f"slew_rise_vus = {parameters['slew_rise'] * 1e-6:.4f}")
     print(f"slew_fall_vus = {parameters['slew_fall'] * 1e-6:.4f}")

@@ -158,6 +158,102 @@ def test_ramp_summary_names_the_worst_code_in_either_order():
         fit.ramp_settling(np.zeros(9), np.zeros(9), [1.0], [1.0, 2.0], 0.01)
 
 
+# ramp end levels and shared levels
+
+OFFSETS = {"offset_low": -0.002, "offset_mid": 0.001, "offset_high": 0.004}
+
+
+def test_expected_levels_add_the_offset_of_each_third():
+    table = np.linspace(0.2, 4.8, 256)
+    expected = fit.expected_levels(table, OFFSETS)
+    for code, offset in ((0, -0.002), (85, -0.002), (86, 0.001), (170, 0.001), (171, 0.004), (255, 0.004)):
+        assert expected[code] == pytest.approx(table[code] + offset, abs=1e-12)
+
+
+def ramp_levels(levels, period=5e-6):
+    """A staircase that holds each level for a period, sampled every 10 ns."""
+    time = np.arange(0, len(levels) * period, 10e-9)
+    return time, np.asarray(levels)[np.minimum((time // period).astype(int), len(levels) - 1)]
+
+
+def test_end_levels_of_a_staircase_are_its_steps():
+    time, volts = ramp_levels([0.2, 1.3, 4.8])
+    ends = [5e-6 - 10e-9, 10e-6 - 10e-9, 15e-6 - 10e-9]
+    assert fit.levels_before(time, volts, ends) == pytest.approx([0.2, 1.3, 4.8], abs=1e-9)
+
+
+def test_end_level_error_is_the_worst_in_either_order():
+    expected = np.array([1.0, 2.0, 3.0])
+    assert fit.end_level_error([1.001, 2.004, 3.0], expected) == (pytest.approx(0.004), 1)
+    assert fit.end_level_error([1.004, 2.001, 3.0], expected) == (pytest.approx(0.004), 0)
+    assert fit.end_level_error([1.0, 2.0, 2.996], expected) == (pytest.approx(0.004), 2)
+
+
+def test_settled_model_on_its_taps_passes_and_one_tap_off_fails(capsys):
+    table = 0.2 + 0.018 * np.arange(256)
+    expected = fit.expected_levels(table, OFFSETS)
+    band = model_bench.BAND_SHARE * (table[-1] - table[0])
+    settled = expected + 1e-5
+    settled[37] += 1e-4
+    error, code = fit.end_level_error(settled, expected)
+    model_bench.check_level("end level", error, code, band, 0.018)
+    assert "worst end level 0.11 mV (0.0061 LSB) at code 37, tolerance 4.59 mV" in capsys.readouterr().out
+
+    # code 200 settled cleanly onto the tap of 201
+    wrong = expected.copy()
+    wrong[200] = expected[201]
+    error, code = fit.end_level_error(wrong, expected)
+    assert code == 200 and error == pytest.approx(0.018)
+    with pytest.raises(model_bench.BenchError, match="18 mV .1 LSB. at code 200, tolerance 4.59 mV: over"):
+        model_bench.check_level("end level", error, code, band, 0.018)
+
+
+@pytest.mark.parametrize("levels, expected", [
+    ([1.0, 2.0], [1.0, 2.0, 3.0]),
+    ([1.0, np.nan, 3.0], [1.0, 2.0, 3.0]),
+    ([], []),
+])
+def test_missing_or_garbled_end_levels_fail(levels, expected):
+    with pytest.raises(fit.MeasureError):
+        fit.end_level_error(levels, expected)
+
+
+def test_nan_error_fails_the_check():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.check_level("end level", float("nan"), 0, 0.0046, 0.018)
+
+
+def test_shared_level_is_the_mean_of_two_equal_lines():
+    assert fit.shared_levels([0.2, 2.0], [4.8, 0.2]) == pytest.approx([2.5, 1.1])
+    with pytest.raises(fit.MeasureError):
+        fit.shared_levels([0.2, 2.0], [4.8])
+
+
+def test_neighbour_sits_opposite_the_codes_half():
+    levels = model_bench.neighbour_levels(np.linspace(0.2, 4.8, 256))
+    assert levels[0] == levels[127] == pytest.approx(4.8)
+    assert levels[128] == levels[255] == pytest.approx(0.2)
+
+
+# isolated leakage
+
+def test_leakage_maps_each_rail_to_its_conductance():
+    # 3 nA out of the pad at 0 V comes from VDD2, 1 nA into it at VDD2 goes to ground
+    assert fit.leakage_conductances(3e-9, 1e-9, 5.0) == {
+        "leak_to_vdd2": pytest.approx(6e-10), "leak_to_vss": pytest.approx(2e-10)}
+    assert fit.leakage_conductances(1e-9, 3e-9, 5.0) == {
+        "leak_to_vdd2": pytest.approx(2e-10), "leak_to_vss": pytest.approx(6e-10)}
+
+
+@pytest.mark.parametrize("at_vss, at_vdd2, vdd2", [
+    (-1e-12, 1e-9, 5.0), (1e-9, -1e-12, 5.0), (0.0, 1e-9, 5.0),
+    (float("nan"), 1e-9, 5.0), (1e-9, 1e-9, 0.0),
+])
+def test_wrong_sign_zero_or_garbled_leakage_fails(at_vss, at_vdd2, vdd2):
+    with pytest.raises(fit.MeasureError):
+        fit.leakage_conductances(at_vss, at_vdd2, vdd2)
+
+
 # ramp stimulus
 
 def pwl_value(text, when):
@@ -203,12 +299,12 @@ def response(tmp_path_factory):
     # boost off and a fast pole, so the edge slews at slew_rise
     model_bench.write_model(model, table, {"slew_rise": 4e6, "slew_fall": 8e6, "slew_base_ratio": 1.0,
                                            "pole_tau": 5e-9, "offset_mid": 0.003,
-                                           "leak_to_vdd2": 2e-12, "leak_to_vss": 1e-13})
+                                           "leak_to_vdd2": 2e-12, "leak_to_vss": 6e-12})
     deck = work / "response.sp"
     deck.write_text((CASES / "model_response.sp").read_text().replace("@MODEL@", str(model)))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:]
-    return fit.parse_prints(result.stdout, ["code1", "code128", "code255", "slew_vus", "forced"])
+    return fit.parse_prints(result.stdout, ["code1", "code128", "code255", "slew_vus", "forced_low", "forced_high"])
 
 
 def test_model_picks_the_tap_of_its_code(response):
@@ -221,6 +317,73 @@ def test_model_slews_at_its_rise_rate(response):
     assert response["slew_vus"] == pytest.approx(4.0, rel=0.05)
 
 
-def test_isolated_model_leaks_from_vdd2(response):
-    # held at 0 V through 1 kohm, the pad passes VDD2 times the conductance to VDD2
-    assert response["forced"] == pytest.approx(5 * 2e-12, rel=0.05)
+def test_isolated_model_leaks_from_vdd2_at_0_v_and_to_ground_at_vdd2(response):
+    # held at 0 V, the pad passes VDD2 times the conductance to VDD2 into the
+    # force; held at VDD2, it draws VDD2 times the conductance to ground from it
+    assert response["forced_low"] == pytest.approx(5 * 2e-12, rel=0.05)
+    assert response["forced_high"] == pytest.approx(-5 * 6e-12, rel=0.05)
+
+
+# results table
+
+import model_table  # noqa: E402
+
+LOG = (CASES / "model_command_tt.log").read_text()
+
+
+def test_bench_log_is_read_by_figure():
+    figures = model_table.read_log(LOG, "tt")
+    assert figures["transistors_code_rise"] == pytest.approx(1.4871)
+    assert figures["model_release_fall"] == pytest.approx(1.2571)
+    assert figures["model_release_long"] == pytest.approx(1.5216)
+    assert figures["undelayed_release_rise_pct"] == pytest.approx(-13.1)
+    assert figures["dead_tau_rise"] == pytest.approx(1.69046e-07)
+    assert (figures["leak_low_na"], figures["leak_high_na"]) == (pytest.approx(0.31), pytest.approx(0.2641))
+    assert (figures["end_code"], figures["share_code"], figures["ramp_code"]) == (160, 128, 255)
+    assert figures["settle_error_pct"] == pytest.approx(6.815)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("ramp_settle_us = 1.1383\n", ""), "lacks ramp_settle_us"),
+    (lambda text: text.replace("edge code_fall: transistors 1.2558 us", "edge code_fall: transistors 1.2x58 us"),
+     "lacks transistors_code_fall"),
+    (lambda text: text + "slew_vus = 6.1161\nslew_rise_vus = 6.2\n", "slew_rise_vus is given twice"),
+    (lambda text: "", "lacks"),
+])
+def test_missing_garbled_or_repeated_log_line_fails(change, message):
+    with pytest.raises(model_table.TableError, match=message):
+        model_table.read_log(change(LOG), "tt")
+
+
+def run_folder(tmp_path, corners):
+    for corner in corners:
+        folder = tmp_path / "run" / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(LOG.replace("settle_error_pct = 6.815", f"settle_error_pct = {len(corner)}"))
+    return tmp_path / "run"
+
+
+def test_columns_follow_the_limits_corners(tmp_path):
+    run = run_folder(tmp_path, ["ss_hot", "tt"])
+    runs = model_table.read_runs(run, ["tt", "ss_cold", "ss_hot", "ff_hot"])
+    assert list(runs) == ["tt", "ss_hot"]
+    text = model_table.render(runs, "cmd", "made")
+    assert "   * - Figure\n     - tt\n     - ss_hot\n" in text
+    assert "   * - ``settle_error_pct`` (limit 15 %)\n     - 2.0\n     - 6.0\n" in text
+    assert text.startswith(".. Generated by `cmd`; do not edit.")
+
+
+def test_run_at_a_stranger_corner_or_no_run_fails(tmp_path):
+    with pytest.raises(model_table.TableError, match="no corners of the limits"):
+        model_table.read_runs(run_folder(tmp_path, ["no_such_corner"]), ["tt"])
+    with pytest.raises(model_table.TableError, match="is not a folder"):
+        model_table.read_runs(tmp_path / "absent", ["tt"])
+
+
+def test_table_tool_writes_nothing_on_a_bad_run(tmp_path):
+    out = tmp_path / "results.rst"
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "model_table.py"), str(tmp_path / "absent"), str(out),
+                           "--made-by", "x", "--limits", str(ROOT / "signoff" / "kimo.limits.toml")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and "is not a folder" in done.stderr
+    assert not out.exists()

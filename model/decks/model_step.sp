@@ -1,10 +1,13 @@
 kimo model: the model on the line, with the block run's code edges and releases
 
+* what signoff would add to a deck at this corner
+.param vdd=@VDD@ vdd_logic=@VDD_LOGIC@
+
 .include @MODEL@
 .include @ROOT@/benches/lib/panel.sp
 .include @ROOT@/benches/lib/supplies.sp
+.include @ROOT@/benches/lib/steady_supplies.sp
 .include @ROOT@/benches/lib/code_inputs.sp
-.param vdd=@VDD@ vdd_logic=@VDD_LOGIC@
 
 Vcode kcode 0 pwl(0 0 1u 0 1.0002u 1 6u 1 6.0002u 0 11.2u 0 11.2002u 1 17.2u 1 17.2002u 0)
 Vk0 k0 kcode 0
