@@ -34,7 +34,7 @@ def copy_case(tmp_path, case="datasheet_run"):
     ("datasheet_run", ["1.2", "1.8"], "ss_hot"),
     ("datasheet_run_swapped", ["1.8", "1.2"], "tt"),
 ])
-def test_max_row_takes_the_largest_in_either_order(case, corners, where):
+def test_max_row_shows_the_largest_at_each_corner_in_either_order(case, corners, where):
     names, rows = table(case)
     settle = rows["Settling at the far end"]
     assert names == ["tt", "ss_hot"]
@@ -47,12 +47,35 @@ def test_max_row_takes_the_largest_in_either_order(case, corners, where):
     ("datasheet_run", ["50", "60"], "tt code=255"),
     ("datasheet_run_swapped", ["60", "50"], "ss_hot code=255"),
 ])
-def test_min_row_takes_the_smallest_in_either_order(case, corners, where):
+def test_min_row_shows_the_smallest_at_each_corner_in_either_order(case, corners, where):
     _, rows = table(case)
     margin = rows["Phase margin"]
     assert margin["corners"] == corners
     assert margin["worst"] == "50" and margin["where"] == where
     assert margin["limit"] == "at least 45 deg"
+
+
+def edit_report(folder, change):
+    report = json.loads((folder / "report.json").read_text())
+    change(report)
+    (folder / "report.json").write_text(json.dumps(report))
+
+
+def item(report, name):
+    return next(entry for entry in report["checks"]["spec"]["items"] if entry["name"] == name)
+
+
+def test_status_worst_and_where_are_the_reports(tmp_path):
+    folder = copy_case(tmp_path)
+
+    def change(report):
+        item(report, "settle").update(status="fail", text="2.7 us (at most 2.5) at tt; 2 values from 1.2 to 2.7")
+        report["figures"]["spec.settle"] = 2.7
+    edit_report(folder, change)
+    _, _, rows = datasheet_table.build(folder / "report.json", LIMITS)
+    settle = {row["row"]: row for row in rows}["Settling at the far end"]
+    assert (settle["worst"], settle["where"], settle["status"]) == ("2.7", "tt", "missed")
+    assert settle["corners"] == ["1.2", "1.8"]
 
 
 def test_source_and_bench_come_from_each_benchs_runs():
@@ -63,11 +86,47 @@ def test_source_and_bench_come_from_each_benchs_runs():
     assert rows["Phase margin"]["bench"] == "stability"
 
 
-def test_pending_and_stretch_rows():
-    _, rows = table("datasheet_run")
+def add_model(folder):
+    """Values, runs and report items of the model bench's three rows."""
+    for corner in ("tt", "ss_hot"):
+        run = folder / "spec" / "model" / corner
+        run.mkdir(parents=True)
+        (run / "cells.spice").write_text((folder / "spec" / "settle" / corner / "cells.spice").read_text())
+    figures = {"model_agreement": ("8.1", "11.2", "%"), "model_ramp_settle": ("1.16", "1.4", "us"),
+               "model_slew": ("6.1", "5.1", "V/us")}
+    values = folder / "spec" / "values.csv"
+    values.write_text(values.read_text() + "".join(
+        f"{name},{corner},{value},{unit},schematic\n"
+        for name, (tt, ss_hot, unit) in figures.items() for corner, value in (("tt", tt), ("ss_hot", ss_hot))))
+
+    def change(report):
+        items = report["checks"]["spec"]["items"]
+        items[:] = [entry for entry in items if entry["name"] != "model_agreement"]
+        for name, (_, ss_hot, unit) in figures.items():
+            items.append({"name": name, "status": "pass", "text": f"{ss_hot} {unit} (limits) at ss_hot; 2 values from 1 to 2"})
+            report["figures"][f"spec.{name}"] = float(ss_hot)
+    edit_report(folder, change)
+
+
+def test_model_rows_say_what_the_model_was_fitted_to_or_compared_with(tmp_path):
+    folder = copy_case(tmp_path)
+    add_model(folder)
+    _, _, rows = datasheet_table.build(folder / "report.json", CASES / "datasheet_config" / "model.toml")
+    rows = {row["row"]: row for row in rows}
+    blocks = "kimo_buffer extracted, other blocks schematic"
+    assert rows["Model agreement"]["source"] == f"model against {blocks}"
+    assert rows["Model ramp settling"]["source"] == f"model (Verilog-A), fitted to {blocks}"
+    assert rows["Model bench slew"]["source"] == blocks
+    assert rows["Model agreement"]["status"] == "met" and rows["Model agreement"]["where"] == "ss_hot"
+
+
+@pytest.mark.parametrize("case, where", [("datasheet_run", "ss_hot"), ("datasheet_run_swapped", "tt")])
+def test_pending_and_stretch_rows(case, where):
+    _, rows = table(case)
     assert rows["Model agreement"]["status"] == "pending"
     assert rows["Model agreement"]["worst"] == ""
-    assert rows["Settling stretch goal"]["status"] == "missed (stretch)"
+    stretch = rows["Settling stretch goal"]
+    assert (stretch["status"], stretch["worst"], stretch["where"]) == ("missed (stretch)", "1.8", where)
 
 
 def test_written_file_says_how_it_was_made(tmp_path):
@@ -108,21 +167,33 @@ def test_missing_values_fail(tmp_path):
         datasheet_table.build(folder / "report.json", LIMITS)
 
 
-def test_report_figure_must_be_the_worst(tmp_path):
+def test_row_without_a_report_item_fails(tmp_path):
     folder = copy_case(tmp_path)
-    report = json.loads((folder / "report.json").read_text())
-    report["figures"]["spec.settle"] = 1.2
-    (folder / "report.json").write_text(json.dumps(report))
-    with pytest.raises(datasheet_table.TableError, match="not the worst"):
+
+    def change(report):
+        report["checks"]["spec"]["items"] = [entry for entry in report["checks"]["spec"]["items"] if entry["name"] != "settle"]
+    edit_report(folder, change)
+    with pytest.raises(datasheet_table.TableError, match="no spec item for row settle"):
         datasheet_table.build(folder / "report.json", LIMITS)
 
 
-def test_row_without_a_report_item_fails(tmp_path):
+def test_stretch_row_without_its_note_fails(tmp_path):
     folder = copy_case(tmp_path)
-    report = json.loads((folder / "report.json").read_text())
-    report["checks"]["spec"]["items"] = [item for item in report["checks"]["spec"]["items"] if item["name"] != "settle"]
-    (folder / "report.json").write_text(json.dumps(report))
-    with pytest.raises(datasheet_table.TableError, match="no spec item for row settle"):
+    edit_report(folder, lambda report: report["checks"]["spec"].update(notes=[]))
+    with pytest.raises(datasheet_table.TableError, match="no note for stretch row settle_stretch"):
+        datasheet_table.build(folder / "report.json", LIMITS)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda report: item(report, "settle").update(status="passed"), "a spec item is garbled"),
+    (lambda report: item(report, "settle").pop("name"), "a spec item is garbled"),
+    (lambda report: report["figures"].update({"spec.settle": "1.8"}), "figure for row settle is garbled"),
+    (lambda report: report["figures"].update({"spec.settle": float("nan")}), "figure for row settle is garbled"),
+])
+def test_garbled_report_entry_fails(tmp_path, change, message):
+    folder = copy_case(tmp_path)
+    edit_report(folder, change)
+    with pytest.raises(datasheet_table.TableError, match=message):
         datasheet_table.build(folder / "report.json", LIMITS)
 
 
@@ -137,7 +208,8 @@ def add_own_slew(folder, rise_first):
         pairs.reverse()
     values.write_text(values.read_text() + "".join(f"own_slew,{corner},{value},V/us,schematic\n" for corner, value in pairs))
     report = json.loads((folder / "report.json").read_text())
-    report["checks"]["spec"]["items"].append({"name": "own_slew", "status": "pass", "text": "5.1 V/us (at least 4.6)"})
+    report["checks"]["spec"]["items"].append({"name": "own_slew", "status": "pass",
+                                              "text": "5.1 V/us (at least 4.6) at ss_hot; 2 values from 5.1 to 6.1"})
     report["figures"]["spec.own_slew"] = 5.1
     (folder / "report.json").write_text(json.dumps(report))
 
@@ -176,6 +248,7 @@ def add_logic(folder, netlists):
     values.write_text(values.read_text() + "".join(f"logic_bench,{corner},0.0,,{netlist}\n" for corner, netlist in netlists))
     report = json.loads((folder / "report.json").read_text())
     report["checks"]["spec"]["items"].append({"name": "logic_bench", "status": "pass", "text": "0 (at most 0) at tt"})
+    report["figures"]["spec.logic_bench"] = 0.0
     (folder / "report.json").write_text(json.dumps(report))
 
 

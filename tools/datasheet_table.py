@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Datasheet results table from the report of a whole signoff run of the channel."""
+"""Datasheet results table from the report of a whole signoff run of the channel.
+
+Status, worst value and where come from signoff's report as it gives them;
+the corner columns and the Source column come from the run's values and
+netlists."""
 
 import argparse
 import csv
@@ -13,7 +17,21 @@ from pathlib import Path
 
 EXTRACTED = re.compile(r"^\* (\w+), extracted\b", re.MULTILINE)
 CELL = re.compile(r"^\* (\w+)\s*$", re.MULTILINE)
-TOLERANCE = 1e-6
+
+# signoff's verdicts: an item's status, its text "VALUE UNIT (LIMITS) at WHERE;
+# N values from ...", and the note that it writes for a stretch row
+STATUS = {"pass": "met", "fail": "missed", "error": "not run"}
+WHERE = re.compile(r"\) at (.+?)(?:; \d+ values from .*)?$")
+STRETCH = re.compile(r"^stretch row (\S+), ([^:]+): (.*)$")
+# signoff words a result "on the schematic" where any block of its bench has no
+# layout; the Source column names which blocks were extracted.
+
+# The model bench's own figures come from the model, fitted to the blocks
+# that the bench simulated or compared with them; its slew is the blocks'.
+MODEL_SOURCES = {
+    "model.ramp_settle_us": "model (Verilog-A), fitted to {}",
+    "model.settle_error_pct": "model against {}",
+}
 
 # Benches that simulate no corner (signoff labels their values "configured"),
 # and what they run instead of a SPICE netlist.
@@ -55,18 +73,12 @@ class Row:
         """True where value is worse than than, for this row's bound."""
         return value < than if self.minimum is not None else value > than
 
-    def worst(self, values=None):
-        values = self.values if values is None else values
+    def worst(self, values):
         worst = None
         for entry in values:
             if worst is None or self.worse(entry["value"], worst["value"]):
                 worst = entry
         return worst
-
-    def meets(self, value):
-        if self.minimum is not None:
-            return value >= self.minimum
-        return value <= self.maximum
 
 
 def number(value):
@@ -111,6 +123,7 @@ def read_limits(path):
 
 
 def read_report(path):
+    """The report's spec items by name, and the notes of its spec check."""
     try:
         report = json.loads(Path(path).read_text())
     except OSError as error:
@@ -122,14 +135,17 @@ def read_report(path):
     if report.get("verdict") == "PARTIAL" or "spec" in report.get("not_run", []):
         raise TableError(f"{path} comes from a partial run (verdict {report.get('verdict')}), not a whole one")
     spec = report["checks"].get("spec")
-    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
+    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list) or not isinstance(spec.get("notes", []), list):
         raise TableError(f"{path} has no spec check")
+    if not isinstance(report.get("figures", {}), dict):
+        raise TableError(f"{path}: its figures are garbled")
     items = {}
     for item in spec["items"]:
-        if not isinstance(item, dict) or "name" not in item or "status" not in item:
+        if not isinstance(item, dict) or not isinstance(item.get("name"), str) or item.get("status") not in STATUS \
+                or not isinstance(item.get("text", ""), str):
             raise TableError(f"{path}: a spec item is garbled: {item!r}")
         items[item["name"]] = item
-    return report, items
+    return report, items, spec.get("notes", [])
 
 
 def read_values(path, rows, corners):
@@ -181,41 +197,58 @@ def source(run_folder, bench, netlists):
     return ", ".join(sorted({labels.get(netlist, netlist) for netlist in netlists}))
 
 
-def status(row, item, worst):
+def where(text):
+    """The point of the worst value in a verdict's text, "" where it names none."""
+    found = WHERE.search(text)
+    return found.group(1) if found else ""
+
+
+def verdict(row, items, notes):
+    """Status and where of a row, as the report gives them."""
     if row.stretch:
-        if worst is None:
-            return "not measured (stretch)"
-        return ("met" if row.meets(worst["value"]) else "missed") + " (stretch)"
+        for note in notes:
+            found = STRETCH.match(str(note))
+            if found and found.group(1) == row.name:
+                words = found.group(2).removesuffix(" on the schematic")
+                return f"{words} (stretch)", where(found.group(3))
+        raise TableError(f"the report has no note for stretch row {row.name}")
+    item = items.get(row.name)
     if item is None:
         raise TableError(f"the report has no spec item for row {row.name}")
-    if item["status"] == "pass":
-        if worst is None or not row.meets(worst["value"]):
-            raise TableError(f"the report passes row {row.name}, but its values do not meet {row.limit()}")
-        return "met"
+    text = item.get("text", "")
+    words = STATUS[item["status"]]
     if item.get("pending"):
-        return "pending" if worst is None else "missed, pending"
-    return "missed"
+        words = "pending" if not where(text) else f"{words}, pending"
+    return words, where(text)
 
 
-def check_figure(report, row, worst):
-    """The worst found here must be the report's own figure for the row."""
-    figure = report.get("figures", {}).get(f"spec.{row.name}")
-    if worst is None or figure is None:
-        return
-    if not math.isclose(figure, worst["value"], rel_tol=TOLERANCE, abs_tol=1e-12):
-        raise TableError(f"row {row.name}: the report's figure {figure} is not the worst of its values, {worst['value']}")
+def figure(report, row):
+    """The report's figure for a row, its worst value."""
+    figures = report.get("figures", {})
+    value = figures.get(f"spec.{row.name}", figures.get(f"spec.{row.name}.schematic"))
+    if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)):
+        raise TableError(f"the report's figure for row {row.name} is garbled: {value!r}")
+    return value
+
+
+def row_source(row, run_folder, netlists):
+    """The Source column: what the bench simulated, and for the model's own
+    figures, that the model was fitted to it or compared with it."""
+    simulated = source(run_folder, row.bench, netlists)
+    form = MODEL_SOURCES.get(row.figure)
+    return form.format(simulated) if form else simulated
 
 
 def build(report_path, limits_path):
     report_path = Path(report_path)
     run_folder = report_path.parent
     corners, rows = read_limits(limits_path)
-    report, items = read_report(report_path)
+    report, items, notes = read_report(report_path)
     read_values(run_folder / "spec" / "values.csv", rows, corners)
     table = []
     for row in rows:
-        worst = row.worst()
-        check_figure(report, row, worst)
+        status, at = verdict(row, items, notes)
+        worst = figure(report, row)
         netlists = {entry["netlist"] for entry in row.values}
         if NO_CORNER in netlists and len(netlists) > 1:
             raise TableError(f"row {row.name} mixes values at no corner with values at corners")
@@ -224,16 +257,15 @@ def build(report_path, limits_path):
             at_corner = dict.fromkeys(corners)
         else:
             at_corner = {corner: row.worst([entry for entry in row.values if entry["corner"] == corner]) for corner in corners}
-        where = ("no corner" if no_corner else worst["where"]) if worst else ""
         table.append({
             "row": row.about + (" (stretch)" if row.stretch and "stretch" not in row.about.lower() else ""),
             "limit": row.limit(),
             "corners": [number(at_corner[corner]["value"]) if at_corner[corner] else "" for corner in corners],
-            "worst": number(worst["value"]) if worst else "",
-            "where": where,
-            "status": status(row, items.get(row.name), worst),
+            "worst": number(worst),
+            "where": "no corner" if no_corner and at else at,
+            "status": status,
             "bench": row.bench,
-            "source": source(run_folder, row.bench, netlists) if worst else "",
+            "source": row_source(row, run_folder, netlists) if row.values else "",
         })
     return report, corners, table
 
