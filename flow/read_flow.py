@@ -14,6 +14,9 @@ BBOX = re.compile(r"^\s+bbox = \(.*\) - \(.*\) on Layer \S+$")
 ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
 ANTENNA_PINS = re.compile(r"\[INFO ANT-0001\] Found (\d+) pin violations\.")
 SLACK = re.compile(r"^kimo (\S+) (\S+) (\S+)$")
+UNANNOTATED = re.compile(r"^Found (\d+) unannotated drivers\.$", re.MULTILINE)
+PARTIAL = re.compile(r"^Found (\d+) partially unannotated drivers\.$", re.MULTILINE)
+UNANNOTATED_DRIVER = re.compile(r"^kimo (\S+) unannotated (\S+) loads (\d+)$")
 
 # OpenSTA gives 1e30 for a check with no path.
 LARGEST_SLACK_NS = 1e6
@@ -84,6 +87,35 @@ def corner_slacks(log, corner):
     return slacks
 
 
+def unannotated_drivers(log, corner):
+    """Unannotated drivers of one corner's timing log, all of which must drive no load."""
+    totals = UNANNOTATED.findall(log)
+    partial = PARTIAL.findall(log)
+    if len(totals) != 1 or len(partial) != 1:
+        raise ReportError(f"{corner} log has {len(totals)} unannotated and {len(partial)} partially"
+                          " unannotated driver counts, not one each")
+    if int(partial[0]):
+        raise ReportError(f"{corner}: {partial[0]} drivers are partially unannotated")
+    drivers = {}
+    for line in log.splitlines():
+        match = UNANNOTATED_DRIVER.match(line.strip())
+        if not match:
+            if line.strip().startswith(f"kimo {corner} unannotated"):
+                raise ReportError(f"unreadable line in the {corner} log: {line!r}")
+            continue
+        name, pin, loads = match.groups()
+        if name != corner or pin in drivers:
+            raise ReportError(f"unexpected unannotated driver line in the {corner} log: {line!r}")
+        drivers[pin] = int(loads)
+    if len(drivers) != int(totals[0]):
+        raise ReportError(f"{corner} log counts {totals[0]} unannotated drivers but lists {len(drivers)}")
+    loaded = [f"{pin} ({loads} loads)" for pin, loads in drivers.items() if loads]
+    if loaded:
+        raise ReportError(f"{corner}: {len(loaded)} drivers with loads have no wire parasitics: "
+                          + ", ".join(loaded[:5]) + (", ..." if len(loaded) > 5 else ""))
+    return sorted(drivers)
+
+
 def worst_slack(slacks):
     """Smallest slack over corners and checks, with where it was found."""
     return min((value, corner, check) for corner, checks in slacks.items() for check, value in checks.items())
@@ -108,13 +140,19 @@ def main(argv=None):
     try:
         drc = route_violations(read_text(args.route_drc), read_text(args.route_log))
         antenna = antenna_violations(read_text(args.antenna_log))
-        slacks = {corner: corner_slacks(read_text(getattr(args, corner)), corner) for corner in CORNERS}
+        logs = {corner: read_text(getattr(args, corner)) for corner in CORNERS}
+        slacks = {corner: corner_slacks(logs[corner], corner) for corner in CORNERS}
+        dangling = {corner: unannotated_drivers(logs[corner], corner) for corner in CORNERS}
     except ReportError as error:
         print(f"read_flow.py: {error}", file=sys.stderr)
         return 1
 
     print(f"route DRC violations {drc}")
     print(f"antenna violations {antenna}")
+    for corner in CORNERS:
+        pins = dangling[corner]
+        print(f"{corner}: every driver with a load has wire parasitics; {len(pins)} without a load have none"
+              + (f" ({', '.join(pins)})" if pins else ""))
     for corner in CORNERS:
         for check in CHECKS:
             print(f"{corner} {check} slack {slacks[corner][check]:.3f} ns")

@@ -16,7 +16,51 @@ read_db $::env(FLOW_ODB)
 read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 read_spef $::env(FLOW_SPEF)
-report_parasitic_annotation -report_unannotated
+
+# wire parasitics
+# Each unannotated driver is printed with its count of loads for read_flow.py,
+# which fails the run on any driver with a load. A driver with no load (a
+# spare adder output, a clock-tree load cell, an unused tie output) has no
+# wire to extract.
+with_output_to_variable annotation { report_parasitic_annotation -report_unannotated }
+puts $annotation
+set listed 0
+foreach line [split $annotation "\n"] {
+  if { [regexp {^Found \d+ unannotated drivers} $line] } {
+    set listed 1
+    continue
+  }
+  if { [regexp {^Found } $line] } {
+    set listed 0
+    continue
+  }
+  set name [string trim $line]
+  if { !$listed || $name eq "" } {
+    continue
+  }
+  set pin [sta::find_pin $name]
+  if { $pin eq "NULL" || $pin eq "" } {
+    puts "timing.tcl: unannotated driver $name is not in the design"
+    exit 1
+  }
+  # a top-level port reaches its net through its term
+  set loads 0
+  if { [$pin is_top_level_port] } {
+    set net [[$pin term] net]
+  } else {
+    set net [$pin net]
+  }
+  if { $net ne "NULL" && $net ne "" } {
+    set pins [$net connected_pin_iterator]
+    while { [$pins has_next] } {
+      if { [[$pins next] is_load] } {
+        incr loads
+      }
+    }
+    $pins finish
+  }
+  puts "kimo $corner unannotated $name loads $loads"
+}
 
 # An unclocked register or unconstrained endpoint would drop out of the
 # worst slack, so any finding of check_setup stops the run.

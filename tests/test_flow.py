@@ -92,6 +92,35 @@ def test_all_four_slacks_are_logged():
         assert line in done.stdout.splitlines()
 
 
+# wire parasitics
+def test_drivers_without_a_load_may_lack_parasitics():
+    assert read_flow.unannotated_drivers(text("flow_timing_fast_wide.txt"), "fast") == [
+        "_133_/SUM", "clkload0/Y", "test_meta$_DFF_PN0__1/LO"]
+    assert read_flow.unannotated_drivers(text("flow_timing_fast_setup_low.txt"), "fast") == []
+    done = run("flow_timing_slow_hold_negative.txt", "flow_timing_fast_setup_low.txt")
+    assert "slow: every driver with a load has wire parasitics; 3 without a load have none" in done.stdout
+    assert "fast: every driver with a load has wire parasitics; 0 without a load have none" in done.stdout
+
+
+@pytest.mark.parametrize("fast, message", [
+    ("flow_timing_fast_unannotated.txt", "1 drivers with loads have no wire parasitics: input12/X"),
+    ("flow_timing_fast_partial.txt", "1 drivers are partially unannotated"),
+    ("flow_timing_fast_unlisted.txt", "counts 3 unannotated drivers but lists 2"),
+    ("flow_timing_fast_unread_annotation.txt", "0 unannotated and 0 partially"),
+])
+def test_unannotated_or_unread_parasitics_fail_without_figures(fast, message):
+    done = run("flow_timing_slow_setup_low.txt", fast)
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert figures(done.stdout) == {}
+
+
+def test_annotation_of_the_other_corner_fails():
+    with pytest.raises(read_flow.ReportError, match="unexpected unannotated driver"):
+        log = text("flow_timing_fast_wide.txt").replace("kimo fast unannotated clkload0", "kimo slow unannotated clkload0")
+        read_flow.unannotated_drivers(log, "fast")
+
+
 # a check that can't be read fails
 @pytest.mark.parametrize("fast", [
     "flow_timing_fast_garbled.txt",
