@@ -2,11 +2,13 @@
 """Writes the planted-fault and design-study patches against the current cells.
 
 Generated files: tests/faults/share_gates.patch, doc/studies/paper_gating.patch,
-tests/faults/layout_fold_short.patch, tests/faults/bias_reference.patch.
+tests/faults/layout_fold_short.patch, tests/faults/bias_reference.patch. They
+are written under the project's root, or under the folder given.
 """
 
 import difflib
 import re
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -61,13 +63,29 @@ def patch(before, after, path):
     return "".join(lines)
 
 
-def main():
+GENERATED = (
+    "tests/faults/share_gates.patch",
+    "doc/studies/paper_gating.patch",
+    "tests/faults/layout_fold_short.patch",
+    "tests/faults/bias_reference.patch",
+)
+
+
+def write(out, name, text):
+    if name not in GENERATED:
+        raise SystemExit(f"make_patches: {name} is not in the generated list")
+    path = Path(out) / name
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def main(out=ROOT):
     share = (ROOT / SHARE).read_text()
     swapped, count_n = re.subn(r"(?m)^(XMN1 out )cs( )", r"\1cs_b\2", share)
     swapped, count_p = re.subn(r"(?m)^(XMP1 out )cs_b( )", r"\1cs\2", swapped)
     if (count_n, count_p) != (1, 1):
         raise SystemExit("make_patches: the share switch's gate lines were not found exactly once")
-    (ROOT / "tests/faults/share_gates.patch").write_text(FAULT_HEAD + patch(share, swapped, SHARE))
+    write(out, "tests/faults/share_gates.patch", FAULT_HEAD + patch(share, swapped, SHARE))
 
     text = (ROOT / BUFFER).read_text()
 
@@ -75,21 +93,21 @@ def main():
     if start < 0 or end < start:
         raise SystemExit("make_patches: the boost section of kimo_buffer was not found")
     paper = text[:start] + PAPER_TAILS + text[end:]
-    (ROOT / "doc/studies/paper_gating.patch").write_text(STUDY_HEAD + patch(text, paper, BUFFER))
+    write(out, "doc/studies/paper_gating.patch", STUDY_HEAD + patch(text, paper, BUFFER))
 
-    layout_fault()
-    bias_fault()
+    layout_fault(out)
+    bias_fault(out)
 
 
-def bias_fault():
+def bias_fault(out=ROOT):
     bias = (ROOT / BIAS).read_text()
     wide, count = re.subn(r"(?m)^(XMPB0 ibias ibias vdd2 vdd2 \S+ )w=4( )", r"\1w=8\2", bias)
     if count != 1:
         raise SystemExit("make_patches: the bias block's reference line was not found exactly once")
-    (ROOT / "tests/faults/bias_reference.patch").write_text(BIAS_HEAD + patch(bias, wide, BIAS))
+    write(out, "tests/faults/bias_reference.patch", BIAS_HEAD + patch(bias, wide, BIAS))
 
 
-def layout_fault():
+def layout_fault(out=ROOT):
     text = (ROOT / LAYOUT).read_text()
     start = text.index('    "p": {', text.index("STRAPS = {"))
     end = text.index('    "n": {', start)
@@ -101,8 +119,8 @@ def layout_fault():
     if count != 1:
         raise SystemExit("make_patches: the PMOS strap of g1 was not found exactly once")
     faulty = text[:start] + moved + text[end:]
-    (ROOT / "tests/faults/layout_fold_short.patch").write_text(LAYOUT_HEAD + patch(text, faulty, LAYOUT))
+    write(out, "tests/faults/layout_fold_short.patch", LAYOUT_HEAD + patch(text, faulty, LAYOUT))
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1] if len(sys.argv) > 1 else ROOT)
