@@ -20,7 +20,10 @@ FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 STALE = {
     "tests/faults/share_gates.patch": "written against kimo_share.spice before its comments named tg_ron_ss_cold.csv",
     "doc/studies/paper_gating.patch": "written against kimo_buffer.spice before its replica stacks moved in (hunk 8 lines off)",
+    "tests/faults/layout_fold_short.patch": "written against layout/kimo_buffer.py before its ab4 strap (hunk 2 lines off)",
 }
+# of those, the ones that no longer apply, since lines that they change have changed
+NOT_APPLYING = {"tests/faults/share_gates.patch"}
 
 
 @pytest.fixture(scope="module")
@@ -59,7 +62,7 @@ def test_fault_patch_opens_by_saying_it_is_a_deliberate_test_bug(path):
 
 
 @pytest.mark.parametrize("path", [
-    pytest.param(path, marks=pytest.mark.xfail(strict=True, reason=f"stale: {STALE[name]}")) if name in STALE else path
+    pytest.param(path, marks=pytest.mark.xfail(strict=True, reason=f"stale: {STALE[name]}")) if name in NOT_APPLYING else path
     for path, name in ((path, f"tests/faults/{path.name}") for path in FAULTS)
 ], ids=lambda path: path.name)
 def test_fault_patch_applies_to_the_checkout(path):

@@ -99,7 +99,7 @@ def main(out=ROOT):
     bias_fault(out)
 
 
-def bias_fault(out=ROOT):
+def bias_fault(out):
     bias = (ROOT / BIAS).read_text()
     wide, count = re.subn(r"(?m)^(XMPB0 ibias ibias vdd2 vdd2 \S+ )w=4( )", r"\1w=8\2", bias)
     if count != 1:
@@ -107,7 +107,7 @@ def bias_fault(out=ROOT):
     write(out, "tests/faults/bias_reference.patch", BIAS_HEAD + patch(bias, wide, BIAS))
 
 
-def layout_fault(out=ROOT):
+def layout_fault(out):
     text = (ROOT / LAYOUT).read_text()
     start = text.index('    "p": {', text.index("STRAPS = {"))
     end = text.index('    "n": {', start)
