@@ -17,13 +17,9 @@ FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 # Listed misses: patches written against an earlier version of their cell,
 # which no longer match their generator. Each is to be regenerated with
 # python3 tools/make_patches.py and then taken off this list.
-STALE = {
-    "tests/faults/share_gates.patch": "written against kimo_share.spice before its comments named tg_ron_ss_cold.csv",
-    "doc/studies/paper_gating.patch": "written against kimo_buffer.spice before its replica stacks moved in (hunk 8 lines off)",
-    "tests/faults/layout_fold_short.patch": "written against layout/kimo_buffer.py before its ab4 strap (hunk 2 lines off)",
-}
+STALE = {}
 # of those, the ones that no longer apply, since lines that they change have changed
-NOT_APPLYING = {"tests/faults/share_gates.patch"}
+NOT_APPLYING = set()
 
 
 @pytest.fixture(scope="module")
