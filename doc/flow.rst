@@ -24,6 +24,11 @@ and propagated clocks. Hold includes removal and setup includes recovery,
 since ``test`` and ``rst_n`` clear registers directly. The session stops if
 ``check_setup`` finds an unclocked register or an unconstrained endpoint. The
 four slacks and the two counts are printed on their own lines for the log.
+Each session also lists the drivers that the SPEF leaves without wire
+parasitics, with their load counts, and the reader fails if any driver with a
+load is unannotated or a net is only partly annotated, so timing without wire
+parasitics can't pass. The routed sequencer has three unannotated drivers,
+each with no load (flow bench, tt, a scratch run of this landing).
 
 The script exits non-zero and prints no figure when a flow step fails, a
 report or log is missing, or a line it expects can't be read.
