@@ -328,8 +328,13 @@ named bench or deck that CI does not repeat.
      - The copies and the rest-current replicas are not matched to the
        drivers in the drawing, and the pairs' dummies are short.
      - costs matching
-     - Not built yet.
-     - Pending as layout_matching.
+     - MPC and MNC sit between dummies in the middle of their driver rows.
+       The replica stacks that set the drivers' rest current move from
+       kimo_bias into the drawn core: MPB9 and MNB6 share the diffusion of
+       driver fingers on both sides, and MPB8 and MNB5 sit beside MP10 and
+       MN10. Every dummy takes its neighbour's length, 8 um in the pairs.
+     - DRC and LVS of kimo_buffer in the CI run of this landing; the
+       capacitance-only extraction cannot show the matching itself.
    * - 8
      - The overshoot pending row said the rising edge was in hand.
      - misreports a target
