@@ -277,9 +277,9 @@ named bench or deck that CI does not repeat.
      - missing record
      - signoff/pending holds settle_stretch, a key of our own, with its
        figure and attempts.
-     - CI prints the list. Unmet: 1.75 us at ss_hot (settle bench, buffer
-       extracted, scratch run) against 1.5 us; three attempts in
-       :doc:`failures`.
+     - CI prints the list. Unmet: 1.79 us at ss_hot (settle bench, buffer
+       extracted, CI run of commit 09e86a90e23e) against 1.5 us; three
+       attempts in :doc:`failures`.
    * - 2
      - The offset row is judged on the extracted buffer, and the README gave a
        wrong reason for its lower figure.
@@ -287,8 +287,8 @@ named bench or deck that CI does not repeat.
      - README corrected; ``make offset-schematic`` runs the row on the
        schematic and the README's generated table shows both; a pending row
        whose reason starts with 'tool:' names it as the check that stands in.
-     - make offset-schematic: 2.09, 1.45 and 2.54 mV at codes 0, 128 and 255
-       against the plan's 2.5 mV; unmet at code 255, pending.
+     - make offset-schematic on the clone of commit 09e86a90e23e: 2.80 mV at
+       code 255 against the plan's 2.5 mV; unmet, pending.
    * - 3
      - MP5 and MP6 leave saturation at ss_cold, code 128 and 255, and MN5 and
        MN6 keep under 50 mV.
@@ -311,19 +311,21 @@ named bench or deck that CI does not repeat.
        legs trimmed so that the driving current is unchanged; the settle bench
        releases after 41.4 us of isolation at every corner.
      - Scratch operating-point deck: the stacks hold within 0.26 to 0.34 V.
-       Settle bench, ss_hot, extracted: 1.866 us after 41.4 us before, 1.752
-       us now, equal to the short release.
+       Settle bench, extracted, CI run of commit 09e86a90e23e: the release
+       after 41.4 us reads 1.557 to 1.791 us over the corners against 1.546 to
+       1.775 us after 1.4 us; before the trickle, 1.866 against 1.807 us at
+       ss_hot (scratch runs).
    * - 6
      - The cascodes conducted backwards from the pinned driver gates, 2.26 uA
        of the isolated supply at ff_hot.
      - costs the isolated bound
      - MP8's and MN8's drains are opened while isolated, f2 is tied to f1 and
-       g2 to g1, and both tails are cut, all drawn. Release to drive fell from
-       0.219 to 0.065 us at ss_hot. A rising share step now lifts the held
-       plates above VDD2; pending as share_step_excursion.
-     - Tester bench, ff_hot, extracted, scratch run: 7.49 uA against 8 uA at
-       code 0. The reading at code 128 is not in a bench yet (7.58 uA in a
-       scratch deck); pending.
+       g2 to g1, and both tails are cut, all drawn. A rising share step now
+       lifts the held plates above VDD2; pending as share_step_excursion.
+     - CI run of commit 09e86a90e23e, extracted: the tester reads 7.16 uA
+       against 8 uA at code 0, ff_hot, and the line bench 0.006 to 0.073 us
+       of release to drive (0.219 us at ss_hot before). The reading at code
+       128 is not in a bench yet (7.25 uA in a scratch deck); pending.
    * - 7
      - The copies and the rest-current replicas are not matched to the
        drivers in the drawing, and the pairs' dummies are short.
@@ -355,8 +357,11 @@ named bench or deck that CI does not repeat.
    * - 16
      - The linearity bench starts by ngspice's transient fallback at ss_cold.
      - fragile start
-     - Not built yet.
-     - Pending as linearity_start.
+     - The bench is unchanged. With the bias and buffer of this landing its
+       operating point at ss_cold converges by gmin stepping, without the
+       transient fallback.
+     - CI run of commit 09e86a90e23e: signoff gives no fallback note for any
+       bench. Not shown to hold for other changes of the circuit.
    * - 17
      - Several names for VDD2 and several corner lists.
      - error-prone
@@ -394,15 +399,17 @@ Review of the plan for the stretch row, dot inversion and the drawn DAC
      - costs margin
      - The settle bench prints dead time, 20 to 80 % slew and tau for each
        edge.
-     - Settle bench, ss_hot, extracted, scratch run: rising release 0.25 us,
-       5.1 V/us and 0.19 us against 0.12 us, 10 V/us and 0.16 us; unmet.
+     - Settle bench, ss_hot, extracted, CI run of commit 09e86a90e23e: rising
+       release after 41.4 us 0.28 us, 5.0 V/us and 0.19 us against 0.12 us,
+       10 V/us and 0.16 us; unmet.
    * - 15
      - The static error at the range ends is close to the pair's upper LSB.
      - costs margin
      - The line bench prints the static end error in mV; its cause is in
        :doc:`failures`.
-     - Line bench, ss_hot, extracted, scratch run: 4.5 and 3.9 mV at codes 0
-       and 255 against 3 mV; unmet, and the crossing is not read yet.
+     - Line bench, ss_hot, extracted, CI run of commit 09e86a90e23e: 4.8 and
+       4.3 mV at codes 0 and 255 against 3 mV; unmet, and the crossing is not
+       read yet.
    * - 16
      - Pair test mode with pol held low never closes the IPMUX's cross
        switches.

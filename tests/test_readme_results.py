@@ -223,3 +223,10 @@ def test_main_refuses_an_uncommitted_input(tree, capsys):
 
 def test_the_readme_has_one_results_block():
     readme.replace_block((ROOT / "README.md").read_text(), readme.BEGIN + "\n" + readme.END + "\n")
+
+
+def test_a_report_without_a_corners_item_takes_its_limits_corners():
+    report = {"name": "kimo", "checks": {"spec": {"items": [{"name": "offset", "text": "1 mV"}]}}}
+    assert readme.corners_run(report, {"corners": ["tt", "ss_hot"]}) == ["tt", "ss_hot"]
+    with pytest.raises(ResultsError, match="no corners item"):
+        readme.corners_run(report, {"corners": []})

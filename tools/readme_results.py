@@ -52,8 +52,8 @@ EXTRA_FIGURES = [
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ITEM_TEXT = re.compile(rf"^(?P<value>{NUMBER})(?: (?P<unit>[^\s(]+))? \((?P<kind>at most|at least) (?P<bound>{NUMBER})\)"
-                       rf" at (?P<where>[^;]+?)(?:; \d+ values? from {NUMBER} to {NUMBER})?$")
-STRETCH_NOTE = re.compile(r"^stretch row (?P<name>\w+), (?P<mark>met|missed): (?P<text>.*)$")
+                       rf" at (?P<where>[^;]+?)(?:; \d+ values? from {NUMBER} to {NUMBER}(?:, \d+ outside)?)?$")
+STRETCH_NOTE = re.compile(r"^stretch row (?P<name>\w+), (?P<mark>met|missed)(?: on the (?:schematic|layout|model))?: (?P<text>.*)$")
 FIGURE_LINE = re.compile(rf"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -355,11 +355,15 @@ def table(headers, lines):
     return "\n".join(text)
 
 
-def corners_run(report):
+def corners_run(report, config):
+    """The corners item of the spec check where the report has one (kind analog); a models
+    configuration's report has none, and its rows run at every corner of its limits file."""
     for item in report["checks"]["spec"]["items"]:
         if item["name"] == "corners":
             return [name.strip() for name in item.get("text", "").split(",") if name.strip()]
-    raise ResultsError(f"report of {report['name']}: no corners item in its spec check")
+    if config["corners"]:
+        return list(config["corners"])
+    raise ResultsError(f"report of {report['name']}: no corners item in its spec check and no corner in its configuration")
 
 
 def results(root, runs, schematic_runs, commit):
@@ -375,7 +379,7 @@ def results(root, runs, schematic_runs, commit):
         if changed:
             raise ResultsError(f"{folder}/report.json: inputs differ from this tree: {', '.join(changed)}")
         config = load_config(root, report["name"])
-        corners = corners_run(report)
+        corners = corners_run(report, config)
         said.append(f"`signoff run {config['path'].relative_to(root)}` (signoff {report['version']}, "
                     f"SIGNOFF {report['verdict']}, corners {', '.join(corners)}, {folder})")
         if report.get("not_run"):
