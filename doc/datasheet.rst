@@ -300,62 +300,17 @@ signoff/kimo.toml; the other rows are the specification's.
 Figures outside the rows
 ------------------------
 
-These figures come from the same CI run and hold no row of the
-specification. The plan that the channel was designed to sets targets on
-three of them, which are missed and stand in signoff/pending, with the
-attempts at each in doc/failures.rst.
+The figures that hold no row of the specification (slew, overshoot, dead
+time, loop time constant, release to drive and static end error, at every
+corner) are in the README's generated results, from the same CI run as the
+results table. The plan sets targets on several of them. Those that are
+missed stand in signoff/pending with their figures, and doc/failures.rst
+records the attempts at each.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-     - Bench
-     - Plan's target
-   * - Slew rising / falling (V/us)
-     - 6.1 / 7.2
-     - 5.4 / 6.9
-     - 5.1 / 6.3
-     - 6.9 / 7.6
-     - settle
-     -
-   * - Near-end overshoot rising / falling (%)
-     - 1.8 / 2.6
-     - 1.7 / 3.3
-     - 1.8 / 2.4
-     - 2.6 / 2.1
-     - settle
-     - 1 %, missed
-   * - Far-end overshoot rising / falling (%)
-     - 1.0 / 1.8
-     - 0.8 / 2.2
-     - 1.3 / 1.9
-     - 1.9 / 1.6
-     - settle
-     - 1 %, missed
-   * - Release to drive (us)
-     - 0.165
-     - 0.147
-     - 0.219
-     - 0.178
-     - line
-     - 0.2 us, missed at ss_hot
-   * - Shared level at the far end (V)
-     - 2.45 to 2.56
-     - 2.20 to 2.31
-     - 2.20 to 2.31
-     - 2.70 to 2.81
-     - line
-     -
-
-The string and tree settle to 0.1 LSB in 292 ns for the worst step at
-ss_cold with high resistors and capacitors (block deck
-benches/blocks/rdac_check.sp, schematic, run by ``signoff sim``), against the
-plan's 0.1 us. The settle and line rows hold with it, because the tap settles
-while the column is isolated.
+The string and tree settle to 0.1 LSB in 318 ns for the worst step at ss_hot
+with high resistors and capacitors (block deck benches/blocks/rdac_check.sp,
+schematic, ``make blocks``), against the plan's 0.1 us. The settle and line
+rows hold with it, because the tap settles while the column is isolated.
 
 Curves
 ------
@@ -363,8 +318,9 @@ Curves
 The plots are made by ``make datasheet-plots``, which runs each bench again
 with ``signoff sim`` into ``build/datasheet`` and draws them with
 ``tools/datasheet_plots.py``. Each one names its bench, corner and run. The
-figures in the captions come from those runs and are the same, to the digits
-given, as the CI run that made the results table.
+plots and their captions are from the previous landing's buffer, before its
+plate hold, tail cut, bias trickle and redrawn replicas, and have not been
+made again for this one; the results table is this landing's.
 
 .. figure:: plots/settle.png
 
@@ -394,4 +350,5 @@ given, as the CI run that made the results table.
 
 .. figure:: layout.png
 
-   The drawn buffer core, about 80 by 69 um (layout/kimo_buffer.py).
+   The drawn buffer core, 7637 um2 in the kimo_buffer sign-off of this
+   landing (layout/kimo_buffer.py).
