@@ -172,12 +172,10 @@ The channel's benches are stability (phase margin at codes 0, 128 and 255,
 with the line and with 10 pF), settle (99.9 % settling of the code and release
 edges, slew and overshoot), startup (start-up time and unsafe time at
 power-up) and line (the line sequence). The four block check decks of
-``benches/blocks`` (level shifter, VDD sensor, DAC and share switch) cannot
-go to signoff as they are, because each sets its own temperature, which
-overrides the corner's and voids the run. The script therefore writes copies
-into ``build/crossings/blocks/`` without their own ``.lib``, ``.temp`` and
-cell lines and with their supplies taken from ``vdd`` and ``vdd_logic``, and
-signoff runs those copies with the corner's models, passives and temperature.
+``benches/blocks`` (level shifter, VDD sensor, DAC and share switch) go to
+signoff as they are, since they set no temperature, models or cells of their
+own and take their supplies from benches/lib/supplies.sp, and signoff runs
+them with the crossing's models, passives and temperature.
 
 The script reads every figure from each run's log and exits non-zero when a
 bench does not run, when signoff voids a run, or when a figure is missing,
