@@ -318,22 +318,22 @@ Curves
 The plots are made by ``make datasheet-plots``, which runs each bench again
 with ``signoff sim`` into ``build/datasheet`` and draws them with
 ``tools/datasheet_plots.py``. Each one names its bench, corner and run. The
-plots and their captions are from the previous landing's buffer, before its
-plate hold, tail cut, bias trickle and redrawn replicas, and have not been
-made again for this one; the results table is this landing's.
+figures in the captions come from those runs, made on this landing's design
+after its CI run.
 
 .. figure:: plots/settle.png
 
    Full-scale edges at the far end, from a code edge and from a release after
    sharing, at tt and ss_hot (settle bench, buffer extracted). The dot marks
-   entry into the 0.1 % band. The slowest edge is the release onto code 255 at
-   ss_hot, 1.81 us.
+   entry into the 0.1 % band. The slowest edge drawn is the release onto code
+   255 at ss_hot, 1.78 us; the bench's release after 41.4 us of isolation,
+   not drawn, takes 1.79 us.
 
 .. figure:: plots/stability.png
 
    Loop gain and phase of the buffer at code 128, tt, with the line and with
    10 pF lumped at the pad (stability bench, buffer extracted). The phase
-   margin is 61.3 deg with the line and 73.1 deg with 10 pF.
+   margin is 58.8 deg with the line and 71.7 deg with 10 pF.
 
 .. figure:: plots/linearity.png
 
@@ -346,7 +346,7 @@ made again for this one; the results table is this landing's.
    The line sequence at tt (line bench, buffer extracted). The upper panel shows
    code, iso and cs at the channel's 1.8 V inputs, the lower one the near and
    far end of the column and the neighbour's pad. The far-end error 2.5 us after
-   release is 0.027 LSB.
+   release is 0.028 LSB.
 
 .. figure:: layout.png
 
