@@ -196,42 +196,35 @@ Supply extremes
 ---------------
 
 The transient figures are worst at the lowest VDD2 (among the locked
-corners, settling is longest at ss_hot, 1.81 us in a settle run on the same
-design), so the sf and fs cases are also run at VDD2 4.5 V and VDD 1.62 V
-with every bench. Phase margin falls as VDD2 rises (at ss and -30 C, 56.8 deg
-at 4.5 V in a stability run of the locked corner on the same design, and
-53.6 deg at 5.5 V in this run), and the level shifter is weakest with
-VDD low against VDD2 high, so the sf, fs and passive cases are also run at
-VDD2 5.5 V and VDD 1.62 V with the stability bench and the block decks. The
-ss cold case at VDD2 4.5 V and the ff hot case at 5.5 V are locked corners
-and need no case here.
+corners, settling is longest at ss_hot, 1.79 us in this landing's CI run), so
+the sf and fs cases are also run at VDD2 4.5 V and VDD 1.62 V with every
+bench. Phase margin falls as VDD2 rises (54.6 deg at ss, -30 C and 5.5 V,
+code 255, in this run), and the level shifter is weakest with VDD low against
+VDD2 high, so the sf, fs and passive cases are also run at VDD2 5.5 V and VDD
+1.62 V with the stability bench and the block decks. The ss cold case at VDD2
+4.5 V and the ff hot case at 5.5 V are locked corners and need no case here.
 
 Results
 -------
 
 Every figure below comes from one run of ``make crossings`` (the script and
-configuration as committed with this note) on a clean copy of the design at
-commit 2b6c25b. The buffer core is simulated from its extracted layout
-(capacitance only, as in the channel's configuration); every other block is
-the schematic with junction areas and estimated wire loads. The settle cases
-were run a second time with ``--bench settle`` after the first pass refused
-signoff's shortened output line for that bench; the figures are from the
-second pass, on the same design. The line bench was then changed to start
-from zero supplies and to hold the test clock low in mission mode, and its
-cases were run again with ``--bench line`` on the design of the commit that
-adds this note; its figures and times are from that run.
+configuration as committed) on the design of commit 8febfe0 (the buffer with
+its plate hold, tail cut, redrawn replicas and bias trickle, as signed off in
+this landing's CI run), while that CI run and other work shared the machine. The buffer core is
+simulated from its extracted layout (capacitance only, as in the channel's
+configuration); every other block is the schematic with junction areas and
+estimated wire loads. The tables are tools/crossings.py's own
+(build/crossings/crossings_tables.rst), copied here.
 
 No limit of the specification is missed at any crossing. The worst figures
-are 1.77 us of settling (fs_hot, against 2.5 us), 53.6 deg of phase margin
-(ss_cold_5v5, code 255 with the line, against 45 deg, so no case is
-flagged), 1.80 us of start-up (fs_hot, against 10 us), no unsafe time at
-power-up anywhere, and a line error of 0.39 LSB (ss_cold_5v5, against 1 LSB).
-Each cell gives the value, the case where the bench has several, and its
-mark: met or missed for a limit, within target or over target for a plan
-target, near for a flagged phase margin.
+are 1.75 us of settling (tt_passives_high, against 2.5 us), 54.5 deg of phase
+margin (tt_passives_low, code 128 with the line, against 45 deg and the plan's
+52 deg, so no case is flagged), 1.61 us of start-up (tt_passives_high,
+against 10 us), no unsafe time at power-up anywhere, a line error of 0.34 LSB
+(ss_cold_5v5, against 1 LSB) and at most 0.078 us of release to drive
+(fs_hot_4v5, against the plan's 0.2 us).
 
 Channel benches
-~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -246,118 +239,118 @@ Channel benches
      - Line error (LSB)
      - Release to drive (us)
    * - ss_cold_5v5
-     - 1.63 met
-     - 1.39 / 2.74 over target
-     - 0.672 / 1.92 over target
-     - 53.6 (code 255, lumped 0) met
-     - 1.6 met
+     - 1.65 met
+     - 1.42 / 2.64 over target
+     - 0.69 / 1.74 over target
+     - 54.6 (code 255, lumped 0) met
+     - 1.52 met
      - 0 met
-     - 0.395 met
-     - 0.148 within target
+     - 0.341 met
+     - 0.00655 within target
    * - ff_hot_4v5
-     - 1.55 met
-     - 3.03 / 2.46 over target
-     - 2.21 / 1.78 over target
-     - 59.4 (code 128, lumped 0) met
-     - 1.69 met
+     - 1.51 met
+     - 2.52 / 2.31 over target
+     - 1.7 / 1.61 over target
+     - 56.1 (code 128, lumped 0) met
+     - 1.39 met
      - 0 met
-     - 0.0299 met
-     - 0.183 within target
+     - 0.0311 met
+     - 0.0704 within target
    * - sf_cold
-     - 1.45 met
-     - 2.1 / 2.58 over target
-     - 0.976 / 1.44 over target
-     - 63.1 (code 128, lumped 0) met
-     - 1.62 met
+     - 1.47 met
+     - 2.05 / 2.48 over target
+     - 0.968 / 1.3 over target
+     - 60 (code 128, lumped 0) met
+     - 1.31 met
      - 0 met
-     - 0.0147 met
-     - 0.147 within target
+     - 0.0152 met
+     - 0.0388 within target
    * - sf_hot
-     - 1.7 met
-     - 2.08 / 1.76 over target
-     - 1.36 / 1.27 over target
-     - 62.7 (code 128, lumped 0) met
-     - 1.79 met
+     - 1.67 met
+     - 1.93 / 1.56 over target
+     - 1.3 / 1.05 over target
+     - 59.7 (code 128, lumped 0) met
+     - 1.51 met
      - 0 met
-     - 0.0363 met
-     - 0.205 over target
+     - 0.0404 met
+     - 0.0694 within target
    * - fs_cold
-     - 1.46 met
-     - 1.55 / 3.13 over target
-     - 0.62 / 1.97 over target
-     - 58.8 (code 128, lumped 0) met
-     - 1.49 met
+     - 1.47 met
+     - 1.6 / 3.02 over target
+     - 0.658 / 1.84 over target
+     - 57.4 (code 128, lumped 0) met
+     - 1.41 met
      - 0 met
-     - 0.0295 met
-     - 0.125 within target
+     - 0.0292 met
+     - 0.00519 within target
    * - fs_hot
-     - 1.77 met
-     - 1.9 / 2.65 over target
-     - 1.22 / 2.04 over target
-     - 59.1 (code 128, lumped 0) met
-     - 1.8 met
-     - 0 met
-     - 0.0564 met
-     - 0.187 within target
-   * - tt_passives_high
      - 1.74 met
-     - 1.46 / 2.32 over target
-     - 0.817 / 1.39 over target
-     - 64.9 (code 128, lumped 0) met
-     - 1.71 met
+     - 1.76 / 2.5 over target
+     - 1.18 / 1.89 over target
+     - 57.4 (code 128, lumped 0) met
+     - 1.56 met
      - 0 met
-     - 0.0275 met
-     - 0.185 within target
+     - 0.0558 met
+     - 0.0772 within target
+   * - tt_passives_high
+     - 1.75 met
+     - 1.48 / 2.22 over target
+     - 0.842 / 1.29 over target
+     - 62.8 (code 128, lumped 0) met
+     - 1.61 met
+     - 0 met
+     - 0.0277 met
+     - 0.00613 within target
    * - tt_passives_low
      - 1.44 met
-     - 2.3 / 2.94 over target
-     - 1.37 / 2.21 over target
-     - 57.3 (code 128, lumped 0) met
-     - 1.6 met
+     - 2.15 / 2.79 over target
+     - 1.26 / 2.03 over target
+     - 54.5 (code 128, lumped 0) met
+     - 1.36 met
      - 0 met
-     - 0.0275 met
-     - 0.148 within target
+     - 0.0277 met
+     - 0.00551 within target
    * - sf_cold_4v5
-     - 1.39 met
-     - 2.27 / 2.83 over target
-     - 1.05 / 1.51 over target
-     - 62.9 (code 128, lumped 0) met
-     - 1.6 met
+     - 1.42 met
+     - 2.23 / 2.72 over target
+     - 1.05 / 1.37 over target
+     - 59.7 (code 128, lumped 0) met
+     - 1.37 met
      - 0 met
-     - 0.0142 met
-     - 0.149 within target
+     - 0.0149 met
+     - 0.0398 within target
    * - sf_hot_4v5
-     - 1.64 met
-     - 2.23 / 1.88 over target
-     - 1.46 / 1.33 over target
-     - 62.5 (code 128, lumped 0) met
-     - 1.77 met
+     - 1.63 met
+     - 2.13 / 1.7 over target
+     - 1.45 / 1.13 over target
+     - 59.3 (code 128, lumped 0) met
+     - 1.49 met
      - 0 met
-     - 0.0316 met
-     - 0.207 over target
+     - 0.0368 met
+     - 0.0708 within target
    * - fs_cold_4v5
+     - 1.43 met
+     - 1.78 / 3.33 over target
+     - 0.758 / 1.99 over target
+     - 57 (code 128, lumped 0) met
      - 1.41 met
-     - 1.72 / 3.44 over target
-     - 0.71 / 2.11 over target
-     - 58.5 (code 128, lumped 0) met
-     - 1.47 met
      - 0 met
-     - 0.0312 met
-     - 0.127 within target
+     - 0.0307 met
+     - 0.00579 within target
    * - fs_hot_4v5
-     - 1.73 met
-     - 2.03 / 2.89 over target
-     - 1.33 / 2.19 over target
-     - 58.9 (code 128, lumped 0) met
-     - 1.78 met
+     - 1.69 met
+     - 1.96 / 2.75 over target
+     - 1.34 / 2.05 over target
+     - 57 (code 128, lumped 0) met
+     - 1.54 met
      - 0 met
-     - 0.0551 met
-     - 0.19 within target
+     - 0.0538 met
+     - 0.0781 within target
    * - sf_cold_5v5
      -
      -
      -
-     - 63.1 (code 128, lumped 0) met
+     - 60.2 (code 128, lumped 0) met
      -
      -
      -
@@ -366,7 +359,7 @@ Channel benches
      -
      -
      -
-     - 62.8 (code 128, lumped 0) met
+     - 59.9 (code 128, lumped 0) met
      -
      -
      -
@@ -375,7 +368,7 @@ Channel benches
      -
      -
      -
-     - 59 (code 128, lumped 0) met
+     - 57.5 (code 128, lumped 0) met
      -
      -
      -
@@ -384,7 +377,7 @@ Channel benches
      -
      -
      -
-     - 59.2 (code 128, lumped 0) met
+     - 57.5 (code 128, lumped 0) met
      -
      -
      -
@@ -393,7 +386,7 @@ Channel benches
      -
      -
      -
-     - 65 (code 128, lumped 0) met
+     - 63 (code 128, lumped 0) met
      -
      -
      -
@@ -402,14 +395,13 @@ Channel benches
      -
      -
      -
-     - 57.4 (code 128, lumped 0) met
+     - 54.7 (code 128, lumped 0) met
      -
      -
      -
      -
 
-The phase margin of every stability case follows, in degrees (lumped 0 is the
-line, lumped 1 is 10 pF at the pad).
+Phase margin of every case (deg)
 
 .. list-table::
    :header-rows: 1
@@ -422,134 +414,133 @@ line, lumped 1 is 10 pF at the pad).
      - code 255, lumped 0
      - code 255, lumped 1
    * - ss_cold_5v5
-     - 81.6
-     - 87.0
-     - 58.4
-     - 73.9
-     - 53.6
-     - 72.1
-   * - ff_hot_4v5
-     - 78.7
-     - 84.8
-     - 59.4
-     - 72.4
-     - 62.8
-     - 73.1
-   * - sf_cold
-     - 81.9
-     - 86.2
-     - 63.1
-     - 72.8
-     - 64.5
+     - 81.1
+     - 87.1
+     - 56.6
      - 72.7
+     - 54.6
+     - 72.0
+   * - ff_hot_4v5
+     - 78.1
+     - 84.8
+     - 56.1
+     - 70.7
+     - 61.4
+     - 72.7
+   * - sf_cold
+     - 81.5
+     - 86.2
+     - 60.0
+     - 71.1
+     - 62.8
+     - 72.2
    * - sf_hot
-     - 81.0
+     - 80.5
      - 86.0
-     - 62.7
-     - 74.4
-     - 65.8
-     - 74.6
+     - 59.7
+     - 73.0
+     - 64.3
+     - 74.3
    * - fs_cold
-     - 80.1
+     - 79.6
      - 85.6
-     - 58.8
-     - 71.2
-     - 59.3
-     - 70.6
+     - 57.4
+     - 69.8
+     - 59.6
+     - 70.7
    * - fs_hot
-     - 79.5
-     - 85.9
-     - 59.1
-     - 73.3
-     - 61.3
+     - 79.0
+     - 85.8
+     - 57.4
+     - 72.1
+     - 61.2
      - 72.9
    * - tt_passives_high
-     - 83.1
-     - 87.3
-     - 64.9
-     - 75.3
-     - 66.3
-     - 74.8
+     - 82.8
+     - 87.4
+     - 62.8
+     - 74.3
+     - 65.5
+     - 74.6
    * - tt_passives_low
-     - 78.0
-     - 84.3
-     - 57.3
-     - 70.5
-     - 60.1
-     - 71.2
+     - 77.3
+     - 84.2
+     - 54.5
+     - 68.6
+     - 59.1
+     - 70.8
    * - sf_cold_4v5
-     - 81.7
+     - 81.2
      - 86.2
-     - 62.9
-     - 72.8
-     - 64.3
-     - 72.8
-   * - sf_hot_4v5
-     - 80.8
-     - 86.0
-     - 62.5
-     - 74.4
-     - 65.6
-     - 74.7
-   * - fs_cold_4v5
-     - 79.7
-     - 85.6
-     - 58.5
+     - 59.7
      - 71.1
-     - 58.9
-     - 70.5
+     - 62.5
+     - 72.2
+   * - sf_hot_4v5
+     - 80.3
+     - 86.0
+     - 59.3
+     - 72.9
+     - 64.1
+     - 74.3
+   * - fs_cold_4v5
+     - 79.3
+     - 85.5
+     - 57.0
+     - 69.7
+     - 59.2
+     - 70.6
    * - fs_hot_4v5
-     - 79.2
+     - 78.7
      - 85.8
-     - 58.9
-     - 73.3
-     - 61.0
+     - 57.0
+     - 72.0
+     - 60.9
      - 72.9
    * - sf_cold_5v5
-     - 82.1
-     - 86.2
-     - 63.1
-     - 72.7
-     - 64.6
-     - 72.6
-   * - sf_hot_5v5
-     - 81.1
-     - 86.0
-     - 62.8
-     - 74.4
-     - 66.0
-     - 74.6
-   * - fs_cold_5v5
-     - 80.4
-     - 85.7
-     - 59.0
+     - 81.7
+     - 86.3
+     - 60.2
      - 71.1
-     - 59.7
-     - 70.7
+     - 63.1
+     - 72.2
+   * - sf_hot_5v5
+     - 80.8
+     - 86.0
+     - 59.9
+     - 73.1
+     - 64.6
+     - 74.3
+   * - fs_cold_5v5
+     - 79.9
+     - 85.7
+     - 57.5
+     - 69.8
+     - 60.1
+     - 70.8
    * - fs_hot_5v5
-     - 79.8
+     - 79.3
      - 85.9
-     - 59.2
-     - 73.3
-     - 61.6
+     - 57.5
+     - 72.1
+     - 61.7
      - 73.1
    * - tt_passives_high_5v5
-     - 83.3
-     - 87.3
-     - 65.0
-     - 75.3
-     - 66.5
-     - 74.8
+     - 83.0
+     - 87.4
+     - 63.0
+     - 74.3
+     - 65.8
+     - 74.6
    * - tt_passives_low_5v5
-     - 78.3
+     - 77.6
      - 84.3
-     - 57.4
-     - 70.5
-     - 60.5
-     - 71.3
+     - 54.7
+     - 68.7
+     - 59.5
+     - 70.9
 
 Block check decks
-~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -710,67 +701,27 @@ Block check decks
 Misses and observations
 -----------------------
 
-Only targets of the plan are missed. The waveforms below come from the
-runs' own decks, rerun by hand with a ``wrdata`` line of the nodes named.
+Only targets of the plan are missed, and none of them is new.
 
 **Overshoot, every crossing.** The near end overshoots a full-scale edge by
-1.39 to 3.04 % of the step rising (worst ff_hot_4v5) and 1.76 to 3.44 %
-falling (worst fs_cold_4v5), and the far end by up to 2.21 %, against the
-plan's 1 %. On the rising code edge at ff_hot_4v5, pup sits at 2.9 to 3.0 V
-while the output slews, with MPD1 fully on and 420 uA drawn from VDD2. The
-boost node y1 collapses only at about 1.8 us, when the output is 30 mV below
-its 4.30 V target, and pup is back at its 3.64 V rest only at about 2.0 us,
-so the output peaks at 4.42 V at 1.91 us. In millivolts the overshoot hardly
-moves with the supply (124 mV at ff_hot_4v5 against 131 mV at ff_hot), so the
-smaller step at 4.5 V gives the larger percentage. It grows with the slew
-rate: 106 and 135 mV near end rising and falling with low passives (smaller
-Miller capacitors), 67 and 107 mV with high passives. The falling overshoot
-is largest cold (141 mV at fs_cold_4v5, 140 mV at ss_cold_5v5), where the
-reversal waits for g2 to come down from its clamp, as the design failure
-note on overshoot to the rail describes. Reaching 1 % of a 4.1 V step (41 mV) needs the reversal about
-three times faster. We propose to end the boost on the slewing pair's input
-difference rather than on the driver current, so that the auxiliary tail is
-off some hundred millivolts before the target, and to limit how far pup and
-pdn may swing past the level that the full slew current needs, so they have
-less to recover at the reversal. The case stands in signoff/pending under
-overshoot.
-
-**Release to drive, sf_hot and sf_hot_4v5.** The line bench gives 0.205 us
-at sf_hot and 0.207 us at sf_hot_4v5, against the plan's 0.2 us, and 0.13 to
-0.19 us elsewhere. At sf_hot the slow case is the release onto code 255 from
-the shared level of 2.45 V. Within 75 ns of release pdn rises to 0.93 V while
-pup is still at 4.29 V, so MND1 conducts first and the near end dips 220 mV
-the wrong way (2.235 V at 0.1 us after release). It passes one LSB above the
-shared level only at 0.205 us. The class-AB references had drooped while
-their legs were open: at release vabn was 1.09 V and vabp 3.19 V, against
-1.71 V and 2.60 V while driving, and they take about 0.1 us to recover.
-Releases onto code 0 take 29 ns. We propose to hold vabn and vabp near their
-driving levels during isolation (a small keeper current rather than fully
-open legs, or larger hold capacitors), so that the floating control does not
-start with pdn high. The case stands in signoff/pending under
-release_to_drive.
+up to 2.52 % rising (ff_hot_4v5) and 3.33 % falling (fs_cold_4v5), against
+the plan's 1 %. The design failure note on overshoot to the rail gives the
+cause, and the case stands in signoff/pending under overshoot.
 
 **DAC tap settling, every crossing.** The DAC deck settles its worst step to
-0.1 LSB in 211 to 293 ns against the plan's 0.1 us. The worst case is high
-passives, where the string is 145 kOhm instead of 128 kOhm. This is the
-slowness that the design failure note on the string DAC records at the
-locked corners. The
-channel's settle row holds with it (1.77 us worst), because the DAC settles
-while the buffer is still slewing. It has no row in signoff/pending yet.
+0.1 LSB in 211 ns and more against the plan's 0.1 us, as the design failure
+note on the string DAC records at the locked corners. It stands in
+signoff/pending under dac_settling.
 
-**Other figures without a limit.** The tree's on-resistance at code 128 is
-at most 36.5 kOhm (fs_hot_4v5), inside the plan's 40 kOhm, but at code 180
-it reaches 51.3 kOhm there. The sensor's output is missing for up to 243 ns
-while VDD2 ramps at fs_cold (``low_missing_ns``), which the level shifters'
-capacitive preset covers, so the unsafe time is 0 ns in the sensor deck and
-in the startup bench at every crossing. The level shifter's falling delay
-into 0.55 pF is at most 6.9 ns (fs_hot_4v5). The share switch is at most
-663 Ohm at mid-supply and leaks at most 0.76 nA (sf_hot_5v5).
+**Stretch settling.** No crossing meets the specification's 1.5 us stretch
+row; it stands in signoff/pending under settle_stretch.
 
 Run time
 --------
 
-Wall time of each ``signoff sim`` call in seconds, one core each (the stability call holds its six cases). The first pass took 48 minutes on two cores. The line cases, rerun after the change to that bench, took 7 minutes on four cores.
+Wall time of each ``signoff sim`` call in seconds, one core each, two calls
+at a time (the stability call holds its six cases). The whole run took about
+55 minutes, while the CI run and other simulations shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -785,128 +736,128 @@ Wall time of each ``signoff sim`` call in seconds, one core each (the stability 
      - level_shifter_check
      - share_check
    * - ss_cold_5v5
-     - 154
-     - 104
-     - 101
-     - 8
+     - 173
+     - 119
+     - 179
      - 15
-     - 3
-     - 1
-     - 1
-   * - ff_hot_4v5
-     - 130
-     - 94
-     - 65
-     - 9
-     - 15
-     - 3
-     - 1
-     - 1
-   * - sf_cold
-     - 137
-     - 100
-     - 101
-     - 6
-     - 24
-     - 3
-     - 1
-     - 1
-   * - sf_hot
-     - 131
-     - 96
-     - 83
-     - 6
-     - 16
-     - 3
-     - 1
-     - 1
-   * - fs_cold
-     - 138
-     - 73
-     - 61
-     - 14
-     - 17
-     - 3
-     - 1
-     - 1
-   * - fs_hot
-     - 120
-     - 75
-     - 42
-     - 10
-     - 18
-     - 3
-     - 1
-     - 1
-   * - tt_passives_high
-     - 134
-     - 78
-     - 70
-     - 8
-     - 16
-     - 3
-     - 1
-     - 1
-   * - tt_passives_low
-     - 121
-     - 75
-     - 62
-     - 8
-     - 18
+     - 22
+     - 5
      - 2
      - 1
+   * - ff_hot_4v5
+     - 141
+     - 135
+     - 181
+     - 16
+     - 21
+     - 5
+     - 2
+     - 1
+   * - sf_cold
+     - 168
+     - 136
+     - 138
+     - 13
+     - 22
+     - 4
+     - 2
+     - 1
+   * - sf_hot
+     - 133
+     - 127
+     - 158
+     - 11
+     - 22
+     - 5
+     - 2
+     - 1
+   * - fs_cold
+     - 182
+     - 129
+     - 152
+     - 16
+     - 24
+     - 3
+     - 2
+     - 1
+   * - fs_hot
+     - 167
+     - 135
+     - 152
+     - 20
+     - 23
+     - 3
+     - 2
+     - 1
+   * - tt_passives_high
+     - 199
+     - 138
+     - 183
+     - 9
+     - 22
+     - 3
+     - 2
+     - 1
+   * - tt_passives_low
+     - 218
+     - 140
+     - 145
+     - 7
+     - 22
+     - 4
+     - 2
      - 1
    * - sf_cold_4v5
-     - 134
-     - 88
-     - 70
-     - 9
-     - 15
+     - 235
+     - 115
+     - 162
+     - 8
+     - 27
      - 3
-     - 1
+     - 2
      - 1
    * - sf_hot_4v5
-     - 122
-     - 79
-     - 74
-     - 6
-     - 15
-     - 3
-     - 1
+     - 200
+     - 134
+     - 147
+     - 7
+     - 26
+     - 4
+     - 2
      - 1
    * - fs_cold_4v5
-     - 129
-     - 95
-     - 111
-     - 9
-     - 16
-     - 3
-     - 1
+     - 196
+     - 157
+     - 184
+     - 18
+     - 25
+     - 4
+     - 2
      - 1
    * - fs_hot_4v5
-     - 116
-     - 83
-     - 65
-     - 10
-     - 16
-     - 3
-     - 1
+     - 180
+     - 131
+     - 173
+     - 19
+     - 26
+     - 4
+     - 2
      - 1
    * - sf_cold_5v5
      -
      -
      -
-     - 6
-     - 16
-     - 3
+     - 8
+     - 27
+     - 4
      - 2
      - 1
    * - sf_hot_5v5
      -
      -
      -
-     - 5
-     - 13
+     - 12
+     - 21
      - 3
      - 2
      - 1
@@ -914,35 +865,39 @@ Wall time of each ``signoff sim`` call in seconds, one core each (the stability 
      -
      -
      -
-     - 7
-     - 15
-     - 2
+     - 8
+     - 18
+     - 4
      - 2
      - 1
    * - fs_hot_5v5
      -
      -
      -
-     - 11
-     - 15
-     - 3
+     - 16
+     - 24
+     - 4
      - 2
      - 1
    * - tt_passives_high_5v5
      -
      -
      -
-     - 6
-     - 16
+     - 8
+     - 23
+     - 3
      - 2
-     - 1
      - 1
    * - tt_passives_low_5v5
      -
      -
      -
-     - 6
-     - 14
-     - 3
+     - 8
+     - 24
+     - 4
      - 2
      - 1
+
+Runs that failed
+
+none
