@@ -408,8 +408,8 @@ Review of the plan for the stretch row, dot inversion and the drawn DAC
      - The line bench prints the static end error in mV; its cause is in
        :doc:`failures`.
      - Line bench, ss_hot, extracted, CI run of commit 09e86a90e23e: 4.8 and
-       4.3 mV at codes 0 and 255 against 3 mV; unmet, and the crossing is not
-       read yet.
+       4.3 mV at codes 0 and 255 against 3 mV, and 6.8 and 4.0 mV at the ss,
+       -30 C, 5.5 V crossing (make crossings); unmet.
    * - 16
      - Pair test mode with pol held low never closes the IPMUX's cross
        switches.
