@@ -223,7 +223,11 @@ packages, and calls `make check`, then prints signoff/pending. On this 8-core
 machine `make check` took 1212 s on a clean clone of commit 09e86a90e23e with
 an empty HOME, both configurations ending in SIGNOFF PASS and the four planted
 faults caught, while `make crossings` ran beside it on two more cores; the
-bench times in the results tables carry that load.
+results tables and their bench times are from that run and carry that load.
+A second clean-clone run of commit 34018c4, which changed only documents,
+the README generator and tests since, took 1017 s alone (spec check 503 s,
+fault check 440 s) and ended the same way. Both are above the 20 minutes the
+plan allows CI.
 
 The line sequence (isolate, share, release, drive alternating full-scale
 codes) at the typical corner, which builds only the sequencer model and the
