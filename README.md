@@ -226,8 +226,8 @@ faults caught, while `make crossings` ran beside it on two more cores; the
 results tables and their bench times are from that run and carry that load.
 A second clean-clone run of commit 34018c4, which changed only documents,
 the README generator and tests since, took 1017 s alone (spec check 503 s,
-fault check 440 s) and ended the same way. Both are above the 20 minutes the
-plan allows CI.
+fault check 440 s) and ended the same way, within the 20 minutes that the
+plan allows CI on 8 cores.
 
 The line sequence (isolate, share, release, drive alternating full-scale
 codes) at the typical corner, which builds only the sequencer model and the
