@@ -17,8 +17,8 @@ XMPT1 pt vbp vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32
 XMPTS csp iso pt vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ tail cut while isolated, which saves 2 uA, MPT1's finger width
 
 * top summing mirror
-XMP5 f1 x1 vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=6 l=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 60 um2, short enough to move the x1 doublet past the crossover, long enough for offset
-XMP6 f2 x1 vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=6 l=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ as XMP5
+XMP5 f1 x1 vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=14 l=8 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ W/L 1.75 for 130 mV over Vdsat at ss_cold, 112 um2 for offset
+XMP6 f2 x1 vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=14 l=8 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ as XMP5
 XMP7 x1 vbpc f1 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cascode, gm/ID 15
 XMP8 pm vbpc f2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cascode, gm/ID 15
 
@@ -30,8 +30,12 @@ XMPCS pup iso pm vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.1
 XMPEQ f2 iso_b f1 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ f2 to f1 while isolated
 
 * bottom summing sources
-XMN5 g1 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2 uA, 64 um2 for offset, gm/ID 4
-XMN6 g2 vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2 uA, 64 um2 for offset, gm/ID 4
+* MNS sets their gate at a quarter of vbn's density, which keeps Vdsat low
+* enough for 100 mV of headroom under MN7 and MN8 at ss_cold.
+XMPS vs vbp vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 0.25 uA, the vbp unit's width; a narrower copy runs 60 % high
+XMNS vs vs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ an eighth of MN5 at 0.25 uA
+XMN5 g1 vs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 2 uA, 256 um2 for offset
+XMN6 g2 vs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ as XMN5
 XMN7 y1 vbnc g1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cascode, gm/ID 14
 XMN8 pn vbnc g2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cascode, gm/ID 14
 
@@ -50,13 +54,17 @@ XMGC2 g2 g2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd
 * drop below vabn, near pdn's level, so MN7 and MN8 work at about the same
 * drain voltage. A PMOS beside it with its gate on vabp would sit with its
 * source at x1, half a volt below MP10's, and never conduct.
-XMN9 x1 vabn y1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ MN10's size
+XMN9 x1 vabn y1 vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ three MN10s, so y1 sits at pdn's level
 
 * floating class-AB control
 * MPFS and MNFS open the control during isolation, because the rails on pup and
 * pdn would otherwise turn MP10 and MN10 hard on.
+* MP10 and its replica MPB8 each sit in a well of their own tied to the source:
+* with the well on vdd2, MP10's 2.4 to 3.4 V drain-to-well drop drives up to
+* 90 nA of impact-ionisation current into fb at ss, -30 C, which MN8 must sink,
+* and the buffer settles short of its input by up to 7 mV.
 XMPFS ft iso pup vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 1 uA at a few mV
-XMP10 fb vabp ft vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 0.5 uA, pairs with MPB8
+XMP10 fb vabp ft ft sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 0.5 uA, pairs with MPB8
 XMN10 ft vabn fb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 0.5 uA, pairs with MNB5
 XMNFS pdn iso_b fb vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1 uA at a few mV
 
@@ -65,7 +73,7 @@ XMNFS pdn iso_b fb vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.
 * 12 uA follows the copies they are drawn with.
 XMNB5 vabn vabn ab2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ replica of MN10
 XMNB6 ab2 ab2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16   $ two MND1 fingers, MND1/24 sets 12 uA
-XMPB8 vabp vabp ab4 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ replica of MP10
+XMPB8 vabp vabp ab4 ab4 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ replica of MP10
 XMPB9 ab4 ab4 vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16   $ two MPD1 fingers, MPD1/24 sets 12 uA
 
 * output drivers
@@ -77,7 +85,7 @@ XMPISW pup iso_b vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 a
 XMNISW pdn iso vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ pins pdn while MNCS holds MN8's drain open
 
 * cascoded miller compensation
-XCC1 f2 out sky130_fd_pr__cap_mim_m3_1 w=29 l=29   $ 1.7 pF, most of Cc
+XCC1 f2 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.8 pF, most of Cc
 XCC2 g2 out sky130_fd_pr__cap_mim_m3_1 w=12 l=12   $ 0.3 pF, so MN6 alone carries it on a rising edge
 
 * rising-edge boost: MNT1A adds to MNT1 once MPD1 passes three times its rest current

@@ -276,11 +276,49 @@ row asked for, against cascode gates that do not track it.
 One attempt, a scratch run of the same deck: MP5 and MP6 widened to W = 12
 and MN5 and MN6 to W = 8 at the same lengths. MN5's width also doubles its
 mirror ratio and its current, so the margins got worse and the error grew
-to -13.8 mV at ss_hot, code 0. Dropped. The repair needs lower density in
-the summing devices with the references in kimo_bias scaled alike, and
-cascode gates from replicas at the summing devices' peak current density;
-the phase-margin note above records that lowering vbpc alone cost up to 26
-degrees at the hot corners. The static error stands in signoff/pending.
+to -13.8 mV at ss_hot, code 0. Dropped.
+
+The headroom was not the cause. With every summing device 130 mV or more
+above its Vdsat (the next note) the follower still settled 5.7 mV short at
+ss_cold and 13.1 mV short at ss, -30 C, 5.5 V, code 0 (scratch run of
+benches/blocks/summing_check.sp, schematic). A probe deck of buffer and bias
+read the currents: the ss pfet model of the combined library carries impact
+ionisation, and MP10, the floating control's PMOS, works with 2.4 to 3.4 V
+between drain and well. At ss, -30 C, 5.5 V it drove 91 nA of its 590 nA
+from its well, on vdd2, into fb (1.3 nA at 1 V, 22 nA at 2 V, 90 nA at
+3.4 V; 37 pA at tt and none at ff). MN8 sinks that current, so the loop
+settles where the input pairs supply it: about 90 nA over the input
+transconductance. MP10 and its replica MPB8 now sit each in an n-well of its
+own, tied to its source (ft and ab4), so the current stays inside the
+floating control. The same deck then reads 0.02 to 0.40 mV at every corner
+and 0.13 mV at the crossing.
+
+Summing headroom
+----------------
+
+The summing devices' margins came from cascode gates that did not follow
+the summing devices. Both cascode gates in kimo_bias are now a replica of the
+cascode at a little above its peak current density, stacked on a long
+triode device (XMPB3 over XMPB3T, XMNB2 over XMNB2T), and the summing devices
+run at lower density: MN5 and MN6 at W = 16, L = 16 with their gate on a node
+of their own (vs, set by MPS and MNS at a quarter of vbn's density), and MP5
+and MP6 at W/L near 2. All figures below are scratch runs of the block deck
+benches/blocks/summing_check.sp or the named bench, schematic unless said.
+
+1. MP5 and MP6 at W = 30 or 18, MPS a quarter-width copy of the vbp unit
+   (W = 1, L = 4). MPS ran at 0.39 uA instead of 0.25 uA, as narrow devices
+   do, so MN5 carried 3.5 uA instead of 2 uA: the margins were met, but the
+   phase margin fell to 41.2 degrees at ff_hot, code 128, and the offset rose
+   to 3.4 mV. MPS is now a full unit and MNS half of MN5, both at 1 uA.
+2. With the fold currents right the floating control carried 1.18 uA instead
+   of 1.45 uA, which raised the drivers' rest current from 13.3 to 16.2 uA
+   and the quiescent current to 29.9 uA (quiescent bench, extracted). The
+   class-AB reference legs are trimmed by a tenth (XMPB4 W = 1.5, XMNB7
+   L = 9): 14.0 uA in the drivers, 27.45 uA quiescent, extracted.
+3. MP5 and MP6 at W = 12, L = 6: 53.5 degrees at ff_hot, code 128,
+   extracted, but 2.95 mV of offset on the schematic. At W = 14, L = 8 the
+   offset is 2.38 mV and the phase margin 51.3 degrees extracted; the top
+   Miller capacitor at 1.8 pF instead of 1.7 pF brings it to 53.7 degrees.
 
 Stretch settling
 ----------------

@@ -18,19 +18,21 @@ DEVICES = {
     "MP2": ("p", 30, 8, 4, "g1", "inn", "csp"),
     "MPT1": ("p", 8, 4, 2, "pt", "vbp", "vdd2"),
     "MPTS": ("p", 4, 0.5, 1, "csp", "iso", "pt"),
-    "MP5": ("p", 6, 10, 2, "f1", "x1", "vdd2"),
-    "MP6": ("p", 6, 10, 2, "f2", "x1", "vdd2"),
+    "MP5": ("p", 14, 8, 2, "f1", "x1", "vdd2"),
+    "MP6": ("p", 14, 8, 2, "f2", "x1", "vdd2"),
     "MP7": ("p", 4, 1, 1, "x1", "vbpc", "f1"),
     "MP8": ("p", 4, 1, 1, "pm", "vbpc", "f2"),
     "MPCS": ("p", 4, 0.5, 1, "pup", "iso", "pm"),
     "MPEQ": ("p", 1, 0.5, 1, "f2", "iso_b", "f1"),
-    "MN5": ("n", 4, 16, 2, "g1", "vbn", "vss"),
-    "MN6": ("n", 4, 16, 2, "g2", "vbn", "vss"),
+    "MPS": ("p", 4, 16, 1, "vs", "vbp", "vdd2"),
+    "MNS": ("n", 2, 16, 1, "vs", "vs", "vss"),
+    "MN5": ("n", 16, 16, 2, "g1", "vs", "vss"),
+    "MN6": ("n", 16, 16, 2, "g2", "vs", "vss"),
     "MN7": ("n", 2, 1, 1, "y1", "vbnc", "g1"),
     "MN8": ("n", 2, 1, 1, "pn", "vbnc", "g2"),
     "MNCS": ("n", 2, 0.5, 1, "pdn", "iso_b", "pn"),
     "MNEQ": ("n", 1, 0.5, 1, "g2", "iso", "g1"),
-    "MN9": ("n", 2, 2, 1, "x1", "vabn", "y1"),
+    "MN9": ("n", 6, 2, 3, "x1", "vabn", "y1"),
     "MPFS": ("p", 2, 0.5, 1, "ft", "iso", "pup"),
     "MP10": ("p", 4, 2, 1, "fb", "vabp", "ft"),
     "MN10": ("n", 2, 2, 1, "ft", "vabn", "fb"),
@@ -69,7 +71,7 @@ DEVICES = {
 # Miller capacitors, left to right under both columns: top plate, bottom plate, W, L (um).
 # The first takes the width that the others leave, with the length that keeps its area.
 CAPACITORS = {
-    "CC1": ("f2", "out", 29, 29),
+    "CC1": ("f2", "out", 30, 30),
     "CC2": ("g2", "out", 12, 12),
 }
 
@@ -83,7 +85,8 @@ INNER = ["pup", "pdn"]
 # nets of the m2 tracks above the row (sources and drains) and below it (gates)
 PMOS_ROWS = [
     ("mirror_a", "MP7 | MP5 MP6 | MP8 MPCS", ["f1", "vdd2", "f2", "pm", "pup"], ["x1", "vbpc", "iso"]),
-    ("mirror_b", "MP6 MP5 | MPB8 | MP10 | MPFS | MPF1C MPF1C MPF1C MPF1C MPF1C | MPEQ", ["f2", "vdd2", "f1", "ab4", "fb", "ft", "pup", "m1"], ["x1", "vabp", "iso", "iso_b"]),
+    "tap",
+    ("mirror_b", "MP6 MP5 | MPFS | MPF1C MPF1C MPF1C MPF1C MPF1C | MPEQ", ["f2", "vdd2", "f1", "ft", "pup", "m1"], ["x1", "iso", "iso_b"]),
     ("pdrive_a", "MPD1 " * 12 + "| D MPC D | " + "MPD1 " * 12, ["vdd2", "out", "na", "xr"], ["pup"]),
     ("pdrive_b", "MPD1 " * 12 + "MPB9 MPB9 " + "MPD1 " * 12 + "| MPISW", ["out", "vdd2", "ab4"], ["pup", "iso_b"]),
     "tap",
@@ -91,11 +94,12 @@ PMOS_ROWS = [
     ("pair_a", "D MP1 MP1 MP2 MP2 D", ["csp", "g2", "g1"], ["inp", "inn"]),
     ("pair_b", "D MP2 MP2 MP1 MP1 D", ["g1", "g2", "csp"], ["inn", "inp"]),
     "tap",
-    ("tails", "MPTS MPT1 MPT1 | MPL MPL MPL | MPTH", ["xr", "csp", "pt", "vdd2", "pa"], ["vbp", "iso"]),
+    ("tails", "MPTS MPT1 MPT1 | MPL MPL MPL | MPTH | MPS", ["xr", "csp", "pt", "vdd2", "pa", "vs"], ["vbp", "iso"]),
 ]
 NMOS_ROWS = [
-    ("sources_a", "MN9 MN7 MN5 MN6 MN8 MNCS", ["x1", "y1", "g1", "vss", "g2", "pn", "pdn"], ["vabn", "vbnc", "vbn", "iso_b"]),
-    ("sources_b", "MGC2 MN6 MN5 MGC1 | MNB5 | MN10 | MNFS | MNEQ", ["g2", "vss", "g1", "ab2", "ft", "fb", "pdn"], ["vbn", "vabn", "iso_b", "iso"]),
+    ("sources_a", "MN9 MN9 MN9 MN7 | MN5 MN6 | MN8 MNCS", ["x1", "y1", "g1", "vss", "g2", "pn", "pdn"], ["vabn", "vbnc", "vs", "iso_b"]),
+    "tap",
+    ("sources_b", "MGC2 MGC1 | MN6 MN5 | MNB5 | MN10 | MNFS | MNEQ", ["g2", "vss", "g1", "ab2", "ft", "fb", "pdn"], ["vs", "vabn", "iso_b", "iso"]),
     ("ndrive_a", "MND1 " * 12 + "| D MNC D | " + "MND1 " * 12, ["vss", "out", "pa", "yf"], ["pdn"]),
     ("ndrive_b", "MND1 " * 12 + "MNB6 MNB6 " + "MND1 " * 12 + "| MNISW", ["out", "vss", "ab2"], ["pdn", "iso"]),
     "tap",
@@ -103,27 +107,38 @@ NMOS_ROWS = [
     ("npair_a", "D MN1 MN1 MN2 MN2 D", ["csn", "f2", "f1"], ["inp", "inn"]),
     ("npair_b", "D MN2 MN2 MN1 MN1 D", ["f1", "f2", "csn"], ["inn", "inp"]),
     "tap",
-    ("ntails", "MNTS MNT1 MNL | MNTH", ["csn", "ct", "vss", "yf", "na"], ["vbn", "iso_b"]),
+    ("ntails", "MNTS MNT1 MNL | MNTH | MNS", ["csn", "ct", "vss", "yf", "na", "vs"], ["vbn", "iso_b"]),
 ]
+
+# pmos devices in wells of their own, tied to their sources, above the nmos column and
+# routed with it: a name, the device, its well, the tracks above and below, the x (um)
+# of the ring's left edge from the column's first diffusion
+WELLS = [
+    ("float", "MP10", "ft", ["fb", "ft"], ["vabp"], 2.0),
+    ("replica", "MPB8", "ab4", ["ab4"], ["vabp"], 15.0),
+]
+WELL_GAP = 1400     # p+ ring to an n-well of its own
+WELL_SPACE = 2000   # between n-wells on different nets
 
 # m3 straps that join a net's tracks in one column, at x (um) from the column's first diffusion.
 # Nets that share an x lie at different heights.
 STRAPS = {
     "p": {
-        "f2": 36.2, "g1": 36.2, "x1": 35.5, "ft": 35.5, "iso_b": 29.2, "pa": 35.5, "f1": 34.8, "nc": 34.8, "inn": 34.8,
-        "fb": 34.1, "na": 34.1, "pc": 34.1, "inp": 34.1, "iso": 29.9, "g2": 33.4, "out": 32.7,
-        "vabp": 32.0, "m1": 32.0, "ab4": 28.5, "pup": 31.3, "csp": 31.3, "xr": 30.6,
+        "f2": 36.2, "g1": 27.1, "x1": 35.5, "ft": 26.4, "iso_b": 29.2, "pa": 35.5, "f1": 34.8, "nc": 25.7, "inn": 25.0,
+        "na": 34.1, "pc": 24.3, "inp": 23.6, "iso": 29.9, "g2": 33.4, "out": 32.7,
+        "m1": 32.0, "ab4": 28.5, "pup": 31.3, "csp": 31.3, "xr": 30.6, "vs": 27.8,
     },
     "n": {
-        "g2": 0.2, "x1": 0.9, "iso_b": 7.9, "pa": 0.9, "nc": 0.9, "inn": 0.9, "y1": 1.6, "ft": 1.6, "na": 1.6,
-        "g1": 2.3, "fb": 3.0, "f1": 3.0, "vabn": 3.0, "iso": 8.6, "pc": 3.7, "inp": 3.7, "f2": 4.4, "pdn": 4.4,
+        "g2": 0.2, "x1": 0.9, "iso_b": 7.9, "pa": 0.9, "nc": 5.8, "inn": 13.5, "y1": 1.6, "na": 1.6,
+        "g1": 2.3, "f1": 3.0, "vabn": 3.0, "iso": 8.6, "pc": 3.7, "inp": 14.2, "f2": 4.4, "pdn": 4.4,
         "out": 5.1, "ab2": 9.3, "vbn": 5.8, "yf": 6.5, "csn": 7.2,
+        "vs": 10.0, "ft": 10.7, "fb": 11.4, "vabp": 12.1, "ab4": 12.8,
     },
 }
 
 # m4 bridges between the columns' straps, at y (um) above the rings' lower edge
 BRIDGES = {
-    "x1": 5.17, "ft": 12.51, "fb": 13.26, "iso_b": 14.01, "iso": 14.76, "out": 19.67, "na": 20.98,
+    "x1": 5.17, "ft": 12.51, "vs": 13.26, "iso_b": 14.01, "iso": 14.76, "ab4": 15.51, "out": 19.67, "na": 20.98,
     "pa": 21.73, "f1": 22.48, "pc": 25.32, "nc": 26.07, "f2": 30.34, "inn": 32.04, "inp": 32.79, "g1": 33.54,
     "g2": 34.29,
 }
@@ -371,12 +386,13 @@ def draw_ring(art, kind, x0, y0, x1, y1, net, strips=()):
                     art.centred(layer, (bx0 + bx1) // 2, c, 170, 170)
 
 
-def stack(art, kind, specs, x0):
-    """Rows bottom-up inside a tap ring whose outer lower left corner is (x0, 0)."""
+def stack(art, kind, specs, x0, y0=0, well=None):
+    """Rows bottom-up inside a tap ring whose outer lower left corner is (x0, y0); a pmos
+    stack's ring and well go on the net well, vdd2 unless given."""
     rows = [spec if spec == "tap" else Row(kind, *spec) for spec in specs]
     inner = x0 + RING + RING_SPACE
     x1 = inner + max(row.length for row in rows if row != "tap") + RING_SPACE + RING
-    cursor, strips, placed = RING + RING_SPACE, [], []
+    cursor, strips, placed = y0 + RING + RING_SPACE, [], []
     for row in rows:
         if row == "tap":
             strips.append(cursor + 100)
@@ -391,10 +407,10 @@ def stack(art, kind, specs, x0):
         placed.append(row)
         cursor = y + row.high + ROW_GAP
     y1 = cursor + 100 + RING
-    draw_ring(art, "p" if kind == "n" else "n", x0, 0, x1, y1, "vss" if kind == "n" else "vdd2", strips)
+    draw_ring(art, "p" if kind == "n" else "n", x0, y0, x1, y1, "vss" if kind == "n" else well or "vdd2", strips)
     if kind == "p":
-        art.box(NWELL, x0 - WELL_OVER_TAP, -WELL_OVER_TAP, x1 + WELL_OVER_TAP, y1 + WELL_OVER_TAP)
-    return placed, (x0, 0, x1, y1), inner
+        art.box(NWELL, x0 - WELL_OVER_TAP, y0 - WELL_OVER_TAP, x1 + WELL_OVER_TAP, y1 + WELL_OVER_TAP)
+    return placed, (x0, y0, x1, y1), inner
 
 
 def via3(art, x, y, net):
@@ -440,6 +456,14 @@ def build():
     pmos, pbox, pleft = stack(art, "p", PMOS_ROWS, 0)
     nmos, nbox, nleft = stack(art, "n", NMOS_ROWS, pbox[2] + WELL_OVER_TAP + COLUMN_GAP)
     sides = {"p": (pmos, pbox, pleft), "n": (nmos, nbox, nleft)}
+    wells = []
+    for name, device, net, top, bottom, x in WELLS:
+        rows, box, _ = stack(art, "p", [(name, device, top, bottom)], nleft + nm(x), nbox[3] + WELL_GAP, net)
+        nmos += rows
+        wells.append((box, net))
+    for (a, _), (b, _) in zip(wells, wells[1:]):
+        if b[0] - a[2] < WELL_SPACE + 2 * WELL_OVER_TAP:
+            raise SystemExit("layout: the own wells are too close")
 
     # tracks of each side: (net, y, [x of its via1])
     tracks = {side: [] for side in sides}
@@ -479,6 +503,12 @@ def build():
                 ring = box[2] - RING // 2 if side == "p" else box[0] + RING // 2
                 xs.append(ring)
                 art.via1(ring, y, net)
+            for well, well_net in wells:
+                # the well's tap ring on its source, on the side that faces the strap
+                if side == "n" and net == well_net and well[1] < y < well[3]:
+                    ring = well[2] - RING // 2 if well[0] < straps[side][net] else well[0] + RING // 2
+                    xs.append(ring)
+                    art.via1(ring, y, net)
             art.box(M2, min(xs) - 200, y - TRACK_W // 2, max(xs) + 200, y + TRACK_W // 2, net)
     capacitors(art, pbox, nbox, straps, spans)
     for (side, net), ys in spans.items():

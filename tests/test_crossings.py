@@ -179,6 +179,29 @@ def test_unsafe_time_above_zero_misses():
     assert crossings.judge("startup", "unsafe_ns", 1.0, LIMITS)[0].startswith("missed")
 
 
+@pytest.mark.parametrize("value, word", [(99.0, "over target"), (101.0, "within target"), (-20.0, "over target")])
+def test_summing_margin_target(value, word):
+    assert crossings.judge("summing_check", "margin_worst_mv", value, LIMITS)[0].startswith(word)
+
+
+SUMMING_LOG = """follower_error_mv_code0 = -0.12
+follower_error_mv_code128 = 0.05
+follower_error_mv_code255 = 0.31
+margin_worst_mv = 134.2
+"""
+
+
+def test_summing_figures_keep_value_and_sign():
+    found = crossings.read_run("summing_check", SUMMING_LOG)
+    assert found["margin_worst_mv"] == pytest.approx(134.2)
+    assert found["follower_error_mv_code0"] == pytest.approx(-0.12)
+
+
+def test_summing_log_without_its_margin_fails():
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_run("summing_check", SUMMING_LOG.replace("margin_worst_mv", "margin_worst"))
+
+
 def test_short_marks_put_a_miss_first():
     assert crossings.short_mark(["met (limit 45)", "flagged, near the limit"]) == "near"
     assert crossings.short_mark(["over target (plan)", "missed (limit 2.5)"]) == "missed"

@@ -19,7 +19,7 @@ LIMITS = "signoff/kimo.limits.toml"
 OUT = "build/crossings"
 
 CHANNEL_BENCHES = ["line", "startup", "settle", "stability"]
-BLOCK_BENCHES = ["rdac_check", "vdd_sense_check", "level_shifter_check", "share_check"]
+BLOCK_BENCHES = ["rdac_check", "vdd_sense_check", "level_shifter_check", "share_check", "summing_check"]
 EVERY_BENCH = CHANNEL_BENCHES + BLOCK_BENCHES
 HIGH_SUPPLY_BENCHES = ["stability"] + BLOCK_BENCHES
 
@@ -60,6 +60,8 @@ FIGURES = {
     "rdac_check": ["string_resistance_kohm", "static_error_max_lsb", "settle_worst_ns",
                    "ron_0_kohm", "ron_128_kohm", "ron_180_kohm", "ron_255_kohm", "unsettled_steps"],
     "share_check": ["ron_low_ohm", "ron_mid_ohm", "ron_high_ohm", "leak_worst_na"],
+    "summing_check": ["margin_worst_mv", "follower_error_mv_code0", "follower_error_mv_code128",
+                      "follower_error_mv_code255"],
 }
 
 # The plan's targets where the specification sets no limit: (bound kind, bound, label).
@@ -75,6 +77,7 @@ TARGETS = {
     ("rdac_check", "unsettled_steps"): ("max", 0.0, "every step settles within the deck's run"),
     ("share_check", "ron_mid_ohm"): ("max", 1000.0, "plan: share switch 1 kOhm at mid-supply"),
     ("vdd_sense_check", "unsafe_ns"): ("max", 0.0, "block form of the startup_safe row"),
+    ("summing_check", "margin_worst_mv"): ("min", 100.0, "plan: 100 mV over Vdsat on each summing and cascode device"),
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -307,6 +310,7 @@ BLOCK_COLUMNS = [
     ("Tree Ron code 128 (kOhm)", "rdac_check", ["ron_128_kohm"]),
     ("Share Ron mid (Ohm)", "share_check", ["ron_mid_ohm"]),
     ("Share leakage (nA)", "share_check", ["leak_worst_na"]),
+    ("Summing margin (mV)", "summing_check", ["margin_worst_mv"]),
 ]
 
 
