@@ -19,8 +19,8 @@ XMPTS csp iso pt vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.1
 * top summing mirror
 XMP5 f1 x1 vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=14 l=8 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ W/L 1.75 for 130 mV over Vdsat at ss_cold, 112 um2 for offset
 XMP6 f2 x1 vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=14 l=8 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ as XMP5
-XMP7 x1 vbpc f1 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cascode, gm/ID 15
-XMP8 pm vbpc f2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cascode, gm/ID 15
+XMP7 x1 vbpc f1 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=9.16 ps=9.16   $ cascode, wide so that f1 holds at an edge's 10 uA
+XMP8 pm vbpc f2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=9.16 ps=9.16   $ as XMP7
 
 * top Miller plate hold
 * While isolated MPCS opens MP8's drain, so the pinned pup cannot drive MP8
@@ -85,7 +85,7 @@ XMPISW pup iso_b vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 a
 XMNISW pdn iso vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ pins pdn while MNCS holds MN8's drain open
 
 * cascoded miller compensation
-XCC1 f2 out sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.8 pF, most of Cc
+XCC1 f2 out sky130_fd_pr__cap_mim_m3_1 w=29 l=29   $ 1.7 pF, most of Cc
 XCC2 g2 out sky130_fd_pr__cap_mim_m3_1 w=12 l=12   $ 0.3 pF, so MN6 alone carries it on a rising edge
 
 * rising-edge boost: MNT1A adds to MNT1 once MPD1 passes three times its rest current
@@ -109,7 +109,7 @@ XMPF1C f1 x1 m1 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 ad=5.8 as=5.8 
 
 * falling-edge boost: MPT1A adds to MPT1 once MND1 passes twice its rest current
 * MNC copies one finger of MND1.
-XMNL yf vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2 uA copy limit, 15 uA of boost
+XMNL yf vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.6 l=8 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78   $ 2.6 uA copy limit, 19.5 uA of boost
 XMNC pa pdn yf vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ one MND1 finger, 0.25 uA at rest
 XMPTH pa vbp vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 0.5 uA threshold, two rest copies, fast onset
 XMPAD pa pa vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ takes the excess

@@ -171,8 +171,9 @@ run it.
 The channel's benches are stability (phase margin at codes 0, 128 and 255,
 with the line and with 10 pF), settle (99.9 % settling of the code and release
 edges, slew and overshoot), startup (start-up time and unsafe time at
-power-up) and line (the line sequence). The four block check decks of
-``benches/blocks`` (level shifter, VDD sensor, DAC and share switch) go to
+power-up) and line (the line sequence). The five block check decks of
+``benches/blocks`` (level shifter, VDD sensor, DAC, share switch and the
+buffer's summing stage) go to
 signoff as they are, since they set no temperature, models or cells of their
 own and take their supplies from benches/lib/supplies.sp, and signoff runs
 them with the crossing's models, passives and temperature.
@@ -186,7 +187,10 @@ the specification's limit where a locked row holds at every corner (settle
 1 LSB) and otherwise against the plan's targets: overshoot under 1 % of the
 step at the near and the far end, release to drive 0.2 us, DAC tap settling
 0.1 us to 0.1 LSB, tree on-resistance under 40 kOhm at code 128, share switch
-under 1 kOhm, and no unsafe time from the sensor deck. A phase margin under
+under 1 kOhm, no unsafe time from the sensor deck, and 100 mV of Vds - Vdsat
+on every summing and cascode device of the buffer, which the plan asks at
+ss_cold and at the ss, -30 C, 5.5 V crossing and the script holds at every
+crossing. A phase margin under
 48 deg, within 3 deg of the limit, is flagged. It writes the figures to
 ``build/crossings/crossings.json`` and the tables below to
 ``build/crossings/crossings_tables.rst``. ``--corner`` and ``--bench`` rerun

@@ -317,8 +317,34 @@ benches/blocks/summing_check.sp or the named bench, schematic unless said.
    L = 9): 14.0 uA in the drivers, 27.45 uA quiescent, extracted.
 3. MP5 and MP6 at W = 12, L = 6: 53.5 degrees at ff_hot, code 128,
    extracted, but 2.95 mV of offset on the schematic. At W = 14, L = 8 the
-   offset is 2.38 mV and the phase margin 51.3 degrees extracted; the top
-   Miller capacitor at 1.8 pF instead of 1.7 pF brings it to 53.7 degrees.
+   offset is 2.39 mV and the phase margin 51.3 degrees extracted, and 53.7
+   degrees with the top Miller capacitor at 1.8 pF instead of 1.7 pF.
+
+The revision then cost settling, and a CI run of that design failed two rows
+of our own at ss_hot: tester_code0 read 2.11 LSB (pad 34 mV above tap 0 at
+3 us) and model_slew 4.09 V/us against 4.6. On the settle bench at ss_hot,
+schematic, the landed design's worst edge took 1.66 us with the falling
+release at 1.36 us and 7.1 V/us; the revision's falling release took 1.93 us
+at 5.4 V/us. Each change was undone alone on the same bench: the Miller
+capacitor back at 1.7 pF gave 1.82 us, MN5 and MN6 back on vbn 1.86 us, MN9,
+the cascode gates, the class-AB legs or MP10's well alone 1.90 to 1.97 us,
+and MP5 and MP6 back at W = 6, L = 10 1.77 us with the falling release at
+6.3 V/us. On a falling edge MNG1 pulls the boost's share from g1 and the
+demand reaches x1 through MN9; f1 rises with MP7's current and MP5 enters
+triode, and the saturated MP6 then copies more than MP5 carries, by a
+factor that grows with the overdrive. The narrow mirror swings x1 by 1.2 V
+and gained a factor of two there; the wide one swings it 0.4 V. The narrow
+mirror cannot keep the headroom: with the triode drop set for 84 mV at
+ss_cold, MP8 sits 43 mV inside triode at ff_hot, because the triode drop
+grows with temperature while the room under pup shrinks.
+
+The repair keeps the wide mirror and restores the drive elsewhere. MP7 and
+MP8 are three times wider (W = 12), so f1 moves less at an edge's current,
+with their replica XMPB3 widened alike; the top Miller capacitor is back at
+1.7 pF; and the falling boost's copy limit MNL is 30 % wider (2.6 uA, 19.5
+uA of boost). On the schematic settle bench at ss_hot the worst edge takes
+1.67 us, the falling release 6.4 V/us with 1.0 % near-end overshoot;
+doubling both boost limits (the first stretch attempt below) had given 4.7 %.
 
 Stretch settling
 ----------------

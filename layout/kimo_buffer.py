@@ -20,8 +20,8 @@ DEVICES = {
     "MPTS": ("p", 4, 0.5, 1, "csp", "iso", "pt"),
     "MP5": ("p", 14, 8, 2, "f1", "x1", "vdd2"),
     "MP6": ("p", 14, 8, 2, "f2", "x1", "vdd2"),
-    "MP7": ("p", 4, 1, 1, "x1", "vbpc", "f1"),
-    "MP8": ("p", 4, 1, 1, "pm", "vbpc", "f2"),
+    "MP7": ("p", 12, 1, 3, "x1", "vbpc", "f1"),
+    "MP8": ("p", 12, 1, 3, "pm", "vbpc", "f2"),
     "MPCS": ("p", 4, 0.5, 1, "pup", "iso", "pm"),
     "MPEQ": ("p", 1, 0.5, 1, "f2", "iso_b", "f1"),
     "MPS": ("p", 4, 16, 1, "vs", "vbp", "vdd2"),
@@ -54,7 +54,7 @@ DEVICES = {
     "MPCD": ("p", 2, 1, 2, "pc", "pc", "vdd2"),
     "MPF1": ("p", 1, 1, 1, "m1", "pc", "vdd2"),
     "MPF2": ("p", 1, 1, 1, "f2", "pc", "vdd2"),
-    "MNL": ("n", 2, 8, 1, "yf", "vbn", "vss"),
+    "MNL": ("n", 2.6, 8, 1, "yf", "vbn", "vss"),
     "MNC": ("n", 0.5, 1, 1, "pa", "pdn", "yf"),
     "MPTH": ("p", 2, 4, 1, "pa", "vbp", "vdd2"),
     "MPAD": ("p", 1, 1, 1, "pa", "pa", "vdd2"),
@@ -71,7 +71,7 @@ DEVICES = {
 # Miller capacitors, left to right under both columns: top plate, bottom plate, W, L (um).
 # The first takes the width that the others leave, with the length that keeps its area.
 CAPACITORS = {
-    "CC1": ("f2", "out", 30, 30),
+    "CC1": ("f2", "out", 29, 29),
     "CC2": ("g2", "out", 12, 12),
 }
 
@@ -84,7 +84,7 @@ INNER = ["pup", "pdn"]
 # rows from the bottom up: a name, islands of fingers split by |, where D is a dummy, then the
 # nets of the m2 tracks above the row (sources and drains) and below it (gates)
 PMOS_ROWS = [
-    ("mirror_a", "MP7 | MP5 MP6 | MP8 MPCS", ["f1", "vdd2", "f2", "pm", "pup"], ["x1", "vbpc", "iso"]),
+    ("mirror_a", "MP7 MP7 MP7 | MP5 MP6 | MP8 MP8 MP8 MPCS", ["f1", "vdd2", "f2", "pm", "pup"], ["x1", "vbpc", "iso"]),
     "tap",
     ("mirror_b", "MP6 MP5 | MPFS | MPF1C MPF1C MPF1C MPF1C MPF1C | MPEQ", ["f2", "vdd2", "f1", "ft", "pup", "m1"], ["x1", "iso", "iso_b"]),
     ("pdrive_a", "MPD1 " * 12 + "| D MPC D | " + "MPD1 " * 12, ["vdd2", "out", "na", "xr"], ["pup"]),
@@ -107,7 +107,7 @@ NMOS_ROWS = [
     ("npair_a", "D MN1 MN1 MN2 MN2 D", ["csn", "f2", "f1"], ["inp", "inn"]),
     ("npair_b", "D MN2 MN2 MN1 MN1 D", ["f1", "f2", "csn"], ["inn", "inp"]),
     "tap",
-    ("ntails", "MNTS MNT1 MNL | MNTH | MNS", ["csn", "ct", "vss", "yf", "na", "vs"], ["vbn", "iso_b"]),
+    ("ntails", "MNTS MNT1 | MNL | MNTH | MNS", ["csn", "ct", "vss", "yf", "na", "vs"], ["vbn", "iso_b"]),
 ]
 
 # pmos devices in wells of their own, tied to their sources, above the nmos column and
