@@ -15,9 +15,9 @@ XMNB1 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 
 * cascode gates
 * Each gate is a replica of its cascode at the cascode's peak current density
 * over a long triode device, whose drop follows Vdsat over the corners and sets
-* the summing devices' Vds about 100 mV above their own Vdsat.
+* the summing devices' Vds at least 100 mV above their own Vdsat.
 XMPB2 vbnc ibias vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 0.5 uA
-XMNB2 vbnc vbnc nbn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ replica of MN7 at its density
+XMNB2 vbnc vbnc nbn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ replica of MN7 at twice its density
 XMNB2T nbn vbnc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ triode, MN5's Vds
 XMNB3 vbpc vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 0.5 uA
 XMPB3 vbpc vbpc nbp vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=1.62 l=1 nf=1 ad=0.4698 as=0.4698 pd=3.82 ps=3.82   $ replica of MP7, a little denser than at its peak

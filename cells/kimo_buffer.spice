@@ -17,7 +17,7 @@ XMPT1 pt vbp vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32
 XMPTS csp iso pt vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ tail cut while isolated, which saves 2 uA, MPT1's finger width
 
 * top summing mirror
-XMP5 f1 x1 vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=14 l=8 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ W/L 1.75 for 130 mV over Vdsat at ss_cold, 112 um2 for offset
+XMP5 f1 x1 vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=14 l=8 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ W/L 1.75 for 170 mV over Vdsat at ss_cold, 112 um2 for offset
 XMP6 f2 x1 vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=14 l=8 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ as XMP5
 XMP7 x1 vbpc f1 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=9.16 ps=9.16   $ cascode, wide so that f1 holds at an edge's 10 uA
 XMP8 pm vbpc f2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=9.16 ps=9.16   $ as XMP7

@@ -277,8 +277,8 @@ named bench or deck that CI does not repeat.
      - missing record
      - signoff/pending holds settle_stretch, a key of our own, with its
        figure and attempts.
-     - CI prints the list. Unmet: 1.79 us at ss_hot (settle bench, buffer
-       extracted, CI run of commit 09e86a90e23e) against 1.5 us; three
+     - CI prints the list. Unmet: 1.81 us at ss_hot (settle bench, buffer
+       extracted, CI run of commit 653052f60d0d) against 1.5 us; three
        attempts in :doc:`failures`.
    * - 2
      - The offset row is judged on the extracted buffer, and the README gave a
@@ -287,16 +287,22 @@ named bench or deck that CI does not repeat.
      - README corrected; ``make offset-schematic`` runs the row on the
        schematic and the README's generated table shows both; a pending row
        whose reason starts with 'tool:' names it as the check that stands in.
-     - make offset-schematic on the clone of commit 09e86a90e23e: 2.80 mV at
-       code 255 against the plan's 2.5 mV; unmet, pending.
+     - make offset-schematic on the clone of commit 653052f60d0d: 2.39 mV at
+       code 255, within the plan's 2.5 mV (2.80 mV before the summing
+       revision); the extracted row reads 1.89 mV. The 'tool:' row stays.
    * - 3
      - MP5 and MP6 leave saturation at ss_cold, code 128 and 255, and MN5 and
        MN6 keep under 50 mV.
      - costs gain and phase margin
-     - Not built yet. The cause is written down in :doc:`failures` (static
-       error at the range ends); one attempt is recorded.
-     - Scratch operating-point deck at ss_cold and ss_hot, schematic. Pending
-       as summing_headroom.
+     - The cascode gates come from a replica of each cascode over a long
+       triode device in kimo_bias; MN5 and MN6 run at a quarter of vbn's
+       density from a gate node of their own (MPS, MNS), and MP5 and MP6 at
+       W/L 1.75; three attempts and their costs are in :doc:`failures`
+       (summing headroom).
+     - benches/blocks/summing_check.sp (``make blocks``, schematic, and the
+       crossings): the least Vds - Vdsat over MP5 to MP8 and MN5 to MN8 at
+       codes 0, 128 and 255 is 169 mV at ss_cold, 172 mV at ss, -30 C, 5.5 V,
+       and 143 mV at ff_hot.
    * - 4
      - XMP9, the floating source's PMOS, never conducts.
      - wrong description
@@ -325,7 +331,9 @@ named bench or deck that CI does not repeat.
      - CI run of commit 09e86a90e23e, extracted: the tester reads 7.16 uA
        against 8 uA at code 0, ff_hot, and the line bench 0.006 to 0.073 us
        of release to drive (0.219 us at ss_hot before). The reading at code
-       128 is not in a bench yet (7.25 uA in a scratch deck); pending.
+       128 is read by the quiescent bench 8 us into isolation, in the own
+       row isolated_supply_code128: 7.86 uA at ff_hot against 8 uA
+       (CI run of commit 653052f60d0d).
    * - 7
      - The copies and the rest-current replicas are not matched to the
        drivers in the drawing, and the pairs' dummies are short.
@@ -360,8 +368,9 @@ named bench or deck that CI does not repeat.
      - The bench is unchanged. With the bias and buffer of this landing its
        operating point at ss_cold converges by gmin stepping, without the
        transient fallback.
-     - CI run of commit 09e86a90e23e: signoff gives no fallback note for any
-       bench. Not shown to hold for other changes of the circuit.
+     - CI runs of commits 09e86a90e23e and 653052f60d0d (after the summing
+       revision): signoff gives no fallback note for any bench. Not shown to
+       hold for other changes of the circuit.
    * - 17
      - Several names for VDD2 and several corner lists.
      - error-prone
@@ -399,17 +408,19 @@ Review of the plan for the stretch row, dot inversion and the drawn DAC
      - costs margin
      - The settle bench prints dead time, 20 to 80 % slew and tau for each
        edge.
-     - Settle bench, ss_hot, extracted, CI run of commit 09e86a90e23e: rising
-       release after 41.4 us 0.28 us, 5.0 V/us and 0.19 us against 0.12 us,
+     - Settle bench, ss_hot, extracted, CI run of commit 653052f60d0d: rising
+       release after 41.4 us 0.25 us, 5.2 V/us and 0.29 us against 0.12 us,
        10 V/us and 0.16 us; unmet.
    * - 15
      - The static error at the range ends is close to the pair's upper LSB.
      - costs margin
-     - The line bench prints the static end error in mV; its cause is in
-       :doc:`failures`.
-     - Line bench, ss_hot, extracted, CI run of commit 09e86a90e23e: 4.8 and
-       4.3 mV at codes 0 and 255 against 3 mV, and 6.8 and 4.0 mV at the ss,
-       -30 C, 5.5 V crossing (make crossings); unmet.
+     - The line bench prints the static end error in mV. The cause was
+       impact ionisation in MP10, whose well on vdd2 fed up to 90 nA into fb
+       at ss; MP10 and MPB8 now sit in wells tied to their sources
+       (:doc:`failures`, static error at the range ends).
+     - Line bench, extracted, CI run of commit 653052f60d0d: 0.003 to 0.43 mV at
+       codes 0 and 255 over the four corners (4.8 and 4.3 mV at ss_hot
+       before), against 3 mV.
    * - 16
      - Pair test mode with pol held low never closes the IPMUX's cross
        switches.

@@ -291,7 +291,9 @@ settles where the input pairs supply it: about 90 nA over the input
 transconductance. MP10 and its replica MPB8 now sit each in an n-well of its
 own, tied to its source (ft and ab4), so the current stays inside the
 floating control. The same deck then reads 0.02 to 0.40 mV at every corner
-and 0.13 mV at the crossing.
+and 0.13 mV at the crossing, and the line bench, buffer extracted, reads 0.003
+to 0.43 mV at codes 0 and 255 over the four corners (CI run of commit
+653052f60d0d) and at most 0.28 mV over the crossings (make crossings).
 
 Summing headroom
 ----------------
