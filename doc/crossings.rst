@@ -200,10 +200,10 @@ Supply extremes
 ---------------
 
 The transient figures are worst at the lowest VDD2 (among the locked
-corners, settling is longest at ss_hot, 1.79 us in this landing's CI run), so
+corners, settling is longest at ss_hot, 1.81 us in this landing's CI run), so
 the sf and fs cases are also run at VDD2 4.5 V and VDD 1.62 V with every
-bench. Phase margin falls as VDD2 rises (54.6 deg at ss, -30 C and 5.5 V,
-code 255, in this run), and the level shifter is weakest with VDD low against
+bench. Phase margin falls as VDD2 rises at the cold end (57.7 deg at ss,
+-30 C and 5.5 V, code 128, in this run), and the level shifter is weakest with VDD low against
 VDD2 high, so the sf, fs and passive cases are also run at VDD2 5.5 V and VDD
 1.62 V with the stability bench and the block decks. The ss cold case at VDD2
 4.5 V and the ff hot case at 5.5 V are locked corners and need no case here.
@@ -212,21 +212,28 @@ Results
 -------
 
 Every figure below comes from one run of ``make crossings`` (the script and
-configuration as committed) on the design of commit 8febfe0 (the buffer with
-its plate hold, tail cut, redrawn replicas and bias trickle, as signed off in
-this landing's CI run), while that CI run and other work shared the machine. The buffer core is
-simulated from its extracted layout (capacitance only, as in the channel's
-configuration); every other block is the schematic with junction areas and
+configuration as committed, ``tools/crossings.py -j 6``) on the design of
+commit 653052f60d0d (the revised summing stage, with MP10 and MPB8 in wells of
+their own, as signed off in that commit's clean-clone CI run), after that CI
+run had ended and beside ``make datasheet-plots``. The summing block deck was
+run again alone with ``--bench summing_check`` once the script ran it on the
+schematic, since it reads device operating points by instance path, which
+the extracted buffer does not keep. The buffer core is simulated from its
+extracted layout (capacitance only, as in the channel's configuration) in
+every other bench; every other block is the schematic with junction areas and
 estimated wire loads. The tables are tools/crossings.py's own
 (build/crossings/crossings_tables.rst), copied here.
 
 No limit of the specification is missed at any crossing. The worst figures
-are 1.75 us of settling (tt_passives_high, against 2.5 us), 54.5 deg of phase
-margin (tt_passives_low, code 128 with the line, against 45 deg and the plan's
-52 deg, so no case is flagged), 1.61 us of start-up (tt_passives_high,
-against 10 us), no unsafe time at power-up anywhere, a line error of 0.34 LSB
-(ss_cold_5v5, against 1 LSB) and at most 0.078 us of release to drive
-(fs_hot_4v5, against the plan's 0.2 us).
+are 1.86 us of settling (tt_passives_high, against 2.5 us), 50.5 deg of phase
+margin (tt_passives_low, code 128 with the line, against 45 deg; not flagged,
+but under the plan's 52 deg, which the plan sets at the locked corners and the
+ss, -30 C, 5.5 V crossing, where it reads 57.7 deg), 1.55 us of start-up
+(tt_passives_high, against 10 us), no unsafe time at power-up anywhere, a line
+error of 0.020 LSB (sf_hot_4v5, against 1 LSB) and at most 0.14 us of release
+to drive (fs_hot, against the plan's 0.2 us). The static end error of the
+line bench is at most 0.28 mV at codes 0 and 255 over every crossing (0.09
+and 0.08 mV at ss_cold_5v5, 6.8 and 4.0 mV before the summing revision).
 
 Channel benches
 
@@ -243,118 +250,118 @@ Channel benches
      - Line error (LSB)
      - Release to drive (us)
    * - ss_cold_5v5
-     - 1.65 met
-     - 1.42 / 2.64 over target
-     - 0.69 / 1.74 over target
-     - 54.6 (code 255, lumped 0) met
-     - 1.52 met
-     - 0 met
-     - 0.341 met
-     - 0.00655 within target
-   * - ff_hot_4v5
-     - 1.51 met
-     - 2.52 / 2.31 over target
-     - 1.7 / 1.61 over target
-     - 56.1 (code 128, lumped 0) met
-     - 1.39 met
-     - 0 met
-     - 0.0311 met
-     - 0.0704 within target
-   * - sf_cold
-     - 1.47 met
-     - 2.05 / 2.48 over target
-     - 0.968 / 1.3 over target
-     - 60 (code 128, lumped 0) met
-     - 1.31 met
-     - 0 met
-     - 0.0152 met
-     - 0.0388 within target
-   * - sf_hot
-     - 1.67 met
-     - 1.93 / 1.56 over target
-     - 1.3 / 1.05 over target
-     - 59.7 (code 128, lumped 0) met
-     - 1.51 met
-     - 0 met
-     - 0.0404 met
-     - 0.0694 within target
-   * - fs_cold
-     - 1.47 met
-     - 1.6 / 3.02 over target
-     - 0.658 / 1.84 over target
-     - 57.4 (code 128, lumped 0) met
-     - 1.41 met
-     - 0 met
-     - 0.0292 met
-     - 0.00519 within target
-   * - fs_hot
-     - 1.74 met
-     - 1.76 / 2.5 over target
-     - 1.18 / 1.89 over target
-     - 57.4 (code 128, lumped 0) met
-     - 1.56 met
-     - 0 met
-     - 0.0558 met
-     - 0.0772 within target
-   * - tt_passives_high
      - 1.75 met
-     - 1.48 / 2.22 over target
-     - 0.842 / 1.29 over target
-     - 62.8 (code 128, lumped 0) met
-     - 1.61 met
+     - 0.804 / 1.73 over target
+     - 0.0524 / 1 over target
+     - 57.7 (code 128, lumped 0) met
+     - 1.4 met
      - 0 met
-     - 0.0277 met
-     - 0.00613 within target
-   * - tt_passives_low
-     - 1.44 met
-     - 2.15 / 2.79 over target
-     - 1.26 / 2.03 over target
-     - 54.5 (code 128, lumped 0) met
+     - 0.00582 met
+     - 0.00604 within target
+   * - ff_hot_4v5
+     - 1.52 met
+     - 2.55 / 1.7 over target
+     - 1.36 / 0.984 over target
+     - 51.8 (code 128, lumped 0) met
      - 1.36 met
      - 0 met
-     - 0.0277 met
-     - 0.00551 within target
-   * - sf_cold_4v5
-     - 1.42 met
-     - 2.23 / 2.72 over target
-     - 1.05 / 1.37 over target
-     - 59.7 (code 128, lumped 0) met
-     - 1.37 met
-     - 0 met
-     - 0.0149 met
-     - 0.0398 within target
-   * - sf_hot_4v5
+     - 0.0162 met
+     - 0.00583 within target
+   * - sf_cold
      - 1.63 met
-     - 2.13 / 1.7 over target
-     - 1.45 / 1.13 over target
-     - 59.3 (code 128, lumped 0) met
+     - 2.1 / 1.73 over target
+     - 0.691 / 0.817 within target
+     - 56.8 (code 128, lumped 0) met
+     - 1.29 met
+     - 0 met
+     - 0.00553 met
+     - 0.00513 within target
+   * - sf_hot
+     - 1.72 met
+     - 1.42 / 1.05 over target
+     - 0.509 / 0.483 within target
+     - 55.6 (code 128, lumped 0) met
+     - 1.48 met
+     - 0 met
+     - 0.0192 met
+     - 0.00639 within target
+   * - fs_cold
+     - 1.56 met
+     - 1.42 / 2.13 over target
+     - 0.108 / 1.27 over target
+     - 53.9 (code 128, lumped 0) met
+     - 1.29 met
+     - 0 met
+     - 0.00501 met
+     - 0.00516 within target
+   * - fs_hot
+     - 1.72 met
+     - 1.26 / 1.69 over target
+     - 0.442 / 1.13 over target
+     - 52.6 (code 128, lumped 0) met
+     - 1.52 met
+     - 0 met
+     - 0.0139 met
+     - 0.144 within target
+   * - tt_passives_high
+     - 1.86 met
+     - 0.934 / 1.62 over target
+     - 0.181 / 0.942 within target
+     - 59 (code 128, lumped 0) met
+     - 1.55 met
+     - 0 met
+     - 0.0105 met
+     - 0.00606 within target
+   * - tt_passives_low
      - 1.49 met
+     - 2.05 / 1.88 over target
+     - 0.783 / 1.09 over target
+     - 50.5 (code 128, lumped 0) met
+     - 1.22 met
      - 0 met
-     - 0.0368 met
-     - 0.0708 within target
+     - 0.00936 met
+     - 0.00547 within target
+   * - sf_cold_4v5
+     - 1.57 met
+     - 2.28 / 2.09 over target
+     - 0.734 / 0.98 within target
+     - 56.4 (code 128, lumped 0) met
+     - 1.26 met
+     - 0 met
+     - 0.00559 met
+     - 0.00571 within target
+   * - sf_hot_4v5
+     - 1.67 met
+     - 1.57 / 1.22 over target
+     - 0.575 / 0.561 within target
+     - 55.2 (code 128, lumped 0) met
+     - 1.48 met
+     - 0 met
+     - 0.0203 met
+     - 0.0953 within target
    * - fs_cold_4v5
-     - 1.43 met
-     - 1.78 / 3.33 over target
-     - 0.758 / 1.99 over target
-     - 57 (code 128, lumped 0) met
-     - 1.41 met
+     - 1.51 met
+     - 1.59 / 2.46 over target
+     - 0.146 / 1.46 over target
+     - 53.5 (code 128, lumped 0) met
+     - 1.26 met
      - 0 met
-     - 0.0307 met
-     - 0.00579 within target
+     - 0.00571 met
+     - 0.00575 within target
    * - fs_hot_4v5
      - 1.69 met
-     - 1.96 / 2.75 over target
-     - 1.34 / 2.05 over target
-     - 57 (code 128, lumped 0) met
-     - 1.54 met
+     - 1.4 / 1.82 over target
+     - 0.516 / 1.19 over target
+     - 52.2 (code 128, lumped 0) met
+     - 1.51 met
      - 0 met
-     - 0.0538 met
-     - 0.0781 within target
+     - 0.0156 met
+     - 0.143 within target
    * - sf_cold_5v5
      -
      -
      -
-     - 60.2 (code 128, lumped 0) met
+     - 57 (code 128, lumped 0) met
      -
      -
      -
@@ -363,7 +370,7 @@ Channel benches
      -
      -
      -
-     - 59.9 (code 128, lumped 0) met
+     - 55.9 (code 128, lumped 0) met
      -
      -
      -
@@ -372,7 +379,7 @@ Channel benches
      -
      -
      -
-     - 57.5 (code 128, lumped 0) met
+     - 54.1 (code 128, lumped 0) met
      -
      -
      -
@@ -381,7 +388,7 @@ Channel benches
      -
      -
      -
-     - 57.5 (code 128, lumped 0) met
+     - 53 (code 128, lumped 0) met
      -
      -
      -
@@ -390,7 +397,7 @@ Channel benches
      -
      -
      -
-     - 63 (code 128, lumped 0) met
+     - 59.3 (code 128, lumped 0) met
      -
      -
      -
@@ -399,7 +406,7 @@ Channel benches
      -
      -
      -
-     - 54.7 (code 128, lumped 0) met
+     - 50.9 (code 128, lumped 0) met
      -
      -
      -
@@ -418,131 +425,131 @@ Phase margin of every case (deg)
      - code 255, lumped 0
      - code 255, lumped 1
    * - ss_cold_5v5
-     - 81.1
-     - 87.1
-     - 56.6
-     - 72.7
-     - 54.6
-     - 72.0
+     - 79.3
+     - 85.1
+     - 57.7
+     - 71.3
+     - 62.3
+     - 74.7
    * - ff_hot_4v5
-     - 78.1
-     - 84.8
-     - 56.1
-     - 70.7
-     - 61.4
-     - 72.7
-   * - sf_cold
-     - 81.5
-     - 86.2
-     - 60.0
-     - 71.1
-     - 62.8
-     - 72.2
-   * - sf_hot
-     - 80.5
-     - 86.0
-     - 59.7
-     - 73.0
-     - 64.3
-     - 74.3
-   * - fs_cold
-     - 79.6
-     - 85.6
-     - 57.4
-     - 69.8
-     - 59.6
-     - 70.7
-   * - fs_hot
-     - 79.0
-     - 85.8
-     - 57.4
-     - 72.1
-     - 61.2
-     - 72.9
-   * - tt_passives_high
-     - 82.8
-     - 87.4
-     - 62.8
-     - 74.3
-     - 65.5
      - 74.6
-   * - tt_passives_low
-     - 77.3
-     - 84.2
-     - 54.5
-     - 68.6
-     - 59.1
-     - 70.8
-   * - sf_cold_4v5
-     - 81.2
-     - 86.2
-     - 59.7
-     - 71.1
-     - 62.5
-     - 72.2
-   * - sf_hot_4v5
-     - 80.3
-     - 86.0
-     - 59.3
-     - 72.9
-     - 64.1
-     - 74.3
-   * - fs_cold_4v5
-     - 79.3
-     - 85.5
-     - 57.0
-     - 69.7
-     - 59.2
-     - 70.6
-   * - fs_hot_4v5
-     - 78.7
-     - 85.8
-     - 57.0
-     - 72.0
-     - 60.9
-     - 72.9
-   * - sf_cold_5v5
-     - 81.7
-     - 86.3
-     - 60.2
-     - 71.1
-     - 63.1
-     - 72.2
-   * - sf_hot_5v5
-     - 80.8
-     - 86.0
-     - 59.9
-     - 73.1
-     - 64.6
-     - 74.3
-   * - fs_cold_5v5
-     - 79.9
-     - 85.7
-     - 57.5
-     - 69.8
-     - 60.1
-     - 70.8
-   * - fs_hot_5v5
-     - 79.3
-     - 85.9
-     - 57.5
-     - 72.1
-     - 61.7
-     - 73.1
-   * - tt_passives_high_5v5
      - 83.0
-     - 87.4
-     - 63.0
-     - 74.3
-     - 65.8
-     - 74.6
-   * - tt_passives_low_5v5
-     - 77.6
+     - 51.8
+     - 68.9
+     - 59.1
+     - 73.7
+   * - sf_cold
+     - 78.5
+     - 84.4
+     - 56.8
+     - 69.9
+     - 61.7
+     - 73.9
+   * - sf_hot
+     - 77.4
      - 84.3
-     - 54.7
-     - 68.7
-     - 59.5
-     - 70.9
+     - 55.6
+     - 71.8
+     - 62.5
+     - 75.6
+   * - fs_cold
+     - 76.1
+     - 83.5
+     - 53.9
+     - 68.3
+     - 58.5
+     - 72.6
+   * - fs_hot
+     - 75.2
+     - 83.9
+     - 52.6
+     - 70.3
+     - 58.9
+     - 74.2
+   * - tt_passives_high
+     - 79.8
+     - 85.6
+     - 59.0
+     - 73.4
+     - 64.3
+     - 76.3
+   * - tt_passives_low
+     - 73.7
+     - 82.3
+     - 50.5
+     - 66.5
+     - 57.1
+     - 72.1
+   * - sf_cold_4v5
+     - 78.2
+     - 84.3
+     - 56.4
+     - 69.9
+     - 61.4
+     - 73.9
+   * - sf_hot_4v5
+     - 77.1
+     - 84.3
+     - 55.2
+     - 71.7
+     - 62.1
+     - 75.5
+   * - fs_cold_4v5
+     - 75.7
+     - 83.4
+     - 53.5
+     - 68.2
+     - 58.0
+     - 72.5
+   * - fs_hot_4v5
+     - 74.8
+     - 83.8
+     - 52.2
+     - 70.2
+     - 58.3
+     - 74.1
+   * - sf_cold_5v5
+     - 78.9
+     - 84.4
+     - 57.0
+     - 70.0
+     - 62.2
+     - 73.9
+   * - sf_hot_5v5
+     - 77.8
+     - 84.4
+     - 55.9
+     - 71.9
+     - 63.1
+     - 75.8
+   * - fs_cold_5v5
+     - 76.5
+     - 83.6
+     - 54.1
+     - 68.3
+     - 59.1
+     - 72.8
+   * - fs_hot_5v5
+     - 75.7
+     - 84.0
+     - 53.0
+     - 70.4
+     - 59.7
+     - 74.5
+   * - tt_passives_high_5v5
+     - 80.2
+     - 85.7
+     - 59.3
+     - 73.4
+     - 64.9
+     - 76.4
+   * - tt_passives_low_5v5
+     - 74.1
+     - 82.4
+     - 50.9
+     - 66.7
+     - 57.7
+     - 72.3
 
 Block check decks
 
@@ -557,6 +564,7 @@ Block check decks
      - Tree Ron code 128 (kOhm)
      - Share Ron mid (Ohm)
      - Share leakage (nA)
+     - Summing margin (mV)
    * - ss_cold_5v5
      - 1.22 / 5.62
      - 1.15 / 0.798
@@ -565,6 +573,7 @@ Block check decks
      - 21.1 within target
      - 356 within target
      - 0.053
+     - 172 within target
    * - ff_hot_4v5
      - 0.957 / 5.51
      - 0.942 / 0.599
@@ -573,6 +582,7 @@ Block check decks
      - 30.5 within target
      - 598 within target
      - 0.27
+     - 138 within target
    * - sf_cold
      - 0.92 / 4.66
      - 1.04 / 0.73
@@ -581,6 +591,7 @@ Block check decks
      - 20.5 within target
      - 375 within target
      - 0.017
+     - 178 within target
    * - sf_hot
      - 1.07 / 5.99
      - 0.924 / 0.545
@@ -589,6 +600,7 @@ Block check decks
      - 29.6 within target
      - 549 within target
      - 0.628
+     - 88.5 over target
    * - fs_cold
      - 1 / 4.79
      - 1.16 / 0.825
@@ -597,6 +609,7 @@ Block check decks
      - 21.8 within target
      - 389 within target
      - 0.0167
+     - 168 within target
    * - fs_hot
      - 1.16 / 6.23
      - 1.05 / 0.641
@@ -605,6 +618,7 @@ Block check decks
      - 31.6 within target
      - 568 within target
      - 0.0672
+     - 106 within target
    * - tt_passives_high
      - 1.06 / 5.73
      - 1.05 / 0.667
@@ -613,6 +627,7 @@ Block check decks
      - 25.7 within target
      - 468 within target
      - 0.0211
+     - 192 within target
    * - tt_passives_low
      - 0.991 / 5.12
      - 1.04 / 0.704
@@ -621,6 +636,7 @@ Block check decks
      - 25.7 within target
      - 468 within target
      - 0.0211
+     - 192 within target
    * - sf_cold_4v5
      - 1.02 / 5.22
      - 1.03 / 0.755
@@ -629,6 +645,7 @@ Block check decks
      - 23.6 within target
      - 443 within target
      - 0.00631
+     - 177 within target
    * - sf_hot_4v5
      - 1.18 / 6.63
      - 0.917 / 0.576
@@ -637,6 +654,7 @@ Block check decks
      - 33.7 within target
      - 635 within target
      - 0.54
+     - 89.8 over target
    * - fs_cold_4v5
      - 1.17 / 5.38
      - 1.16 / 0.856
@@ -645,6 +663,7 @@ Block check decks
      - 25.6 within target
      - 465 within target
      - 0.00604
+     - 167 within target
    * - fs_hot_4v5
      - 1.32 / 6.92
      - 1.04 / 0.676
@@ -653,6 +672,7 @@ Block check decks
      - 36.5 within target
      - 663 within target
      - 0.0511
+     - 105 within target
    * - sf_cold_5v5
      - 0.996 / 4.63
      - 1.03 / 0.73
@@ -661,6 +681,7 @@ Block check decks
      - 18.4 within target
      - 330 within target
      - 0.0657
+     - 180 within target
    * - sf_hot_5v5
      - 1.14 / 5.81
      - 0.922 / 0.546
@@ -669,6 +690,7 @@ Block check decks
      - 26.6 within target
      - 488 within target
      - 0.762
+     - 85.8 over target
    * - fs_cold_5v5
      - 1.2 / 4.85
      - 1.16 / 0.827
@@ -677,6 +699,7 @@ Block check decks
      - 19.3 within target
      - 340 within target
      - 0.0654
+     - 170 within target
    * - fs_hot_5v5
      - 1.34 / 6.13
      - 1.05 / 0.644
@@ -685,6 +708,7 @@ Block check decks
      - 28.1 within target
      - 502 within target
      - 0.123
+     - 102 within target
    * - tt_passives_high_5v5
      - 1.19 / 5.64
      - 1.05 / 0.668
@@ -693,6 +717,7 @@ Block check decks
      - 22.9 within target
      - 412 within target
      - 0.0701
+     - 194 within target
    * - tt_passives_low_5v5
      - 1.1 / 5.05
      - 1.04 / 0.705
@@ -701,31 +726,44 @@ Block check decks
      - 22.9 within target
      - 412 within target
      - 0.0701
+     - 194 within target
 
 Misses and observations
 -----------------------
 
-Only targets of the plan are missed, and none of them is new.
+Only targets of the plan are missed, and one of them is new.
 
 **Overshoot, every crossing.** The near end overshoots a full-scale edge by
-up to 2.52 % rising (ff_hot_4v5) and 3.33 % falling (fs_cold_4v5), against
-the plan's 1 %. The design failure note on overshoot to the rail gives the
-cause, and the case stands in signoff/pending under overshoot.
+up to 2.55 % rising (ff_hot_4v5) and 2.46 % falling (fs_cold_4v5), against
+the plan's 1 % (3.33 % falling before the summing revision). The design
+failure note on overshoot to the rail gives the cause, and the case stands in
+signoff/pending under overshoot.
 
 **DAC tap settling, every crossing.** The DAC deck settles its worst step to
-0.1 LSB in 211 ns and more against the plan's 0.1 us, as the design failure
+0.1 LSB in 211 to 293 ns against the plan's 0.1 us, as the design failure
 note on the string DAC records at the locked corners. It stands in
 signoff/pending under dac_settling.
 
 **Stretch settling.** No crossing meets the specification's 1.5 us stretch
 row; it stands in signoff/pending under settle_stretch.
 
+**Summing headroom with the fast pfet hot (new).** The plan asks 100 mV of
+Vds - Vdsat on every summing and cascode device at ss_cold and at ss, -30 C,
+5.5 V, where the deck reads 169 and 172 mV. The script holds the same target
+at every crossing, and with slow nfets, fast pfets and 85 C (sf_hot at every
+VDD2) MN8 keeps only 86 to 90 mV at code 255: pdn, MN8's drain, sits one
+slow nfet's gate drive above ground, lowest when hot, while the triode drop
+under vbnc grows with temperature. It stands in signoff/pending under
+summing_headroom_hot.
+
 Run time
 --------
 
-Wall time of each ``signoff sim`` call in seconds, one core each, two calls
-at a time (the stability call holds its six cases). The whole run took about
-55 minutes, while the CI run and other simulations shared the machine.
+Wall time of each ``signoff sim`` call in seconds, one core each, six calls
+at a time (the stability call holds its six cases), with the summing deck's
+second run in its place. The whole run took about 25 minutes, two more cores
+making the datasheet plots beside it.
+
 
 .. list-table::
    :header-rows: 1
@@ -739,167 +777,186 @@ at a time (the stability call holds its six cases). The whole run took about
      - vdd_sense_check
      - level_shifter_check
      - share_check
+     - summing_check
    * - ss_cold_5v5
-     - 173
-     - 119
-     - 179
-     - 15
-     - 22
-     - 5
-     - 2
-     - 1
-   * - ff_hot_4v5
-     - 141
-     - 135
-     - 181
-     - 16
-     - 21
-     - 5
-     - 2
-     - 1
-   * - sf_cold
-     - 168
-     - 136
-     - 138
-     - 13
-     - 22
-     - 4
-     - 2
-     - 1
-   * - sf_hot
-     - 133
-     - 127
-     - 158
-     - 11
-     - 22
-     - 5
-     - 2
-     - 1
-   * - fs_cold
-     - 182
-     - 129
-     - 152
-     - 16
+     - 188
+     - 96
+     - 155
+     - 6
      - 24
      - 3
      - 2
      - 1
-   * - fs_hot
-     - 167
-     - 135
-     - 152
-     - 20
+     - 1
+   * - ff_hot_4v5
+     - 156
+     - 102
+     - 133
+     - 9
+     - 26
+     - 3
+     - 2
+     - 1
+     - 2
+   * - sf_cold
+     - 183
+     - 93
+     - 120
+     - 7
      - 23
      - 3
      - 2
      - 1
-   * - tt_passives_high
-     - 199
-     - 138
-     - 183
-     - 9
-     - 22
+     - 2
+   * - sf_hot
+     - 163
+     - 105
+     - 154
+     - 10
+     - 23
      - 3
      - 2
+     - 1
+     - 2
+   * - fs_cold
+     - 183
+     - 106
+     - 152
+     - 6
+     - 24
+     - 3
+     - 2
+     - 1
+     - 2
+   * - fs_hot
+     - 166
+     - 99
+     - 149
+     - 14
+     - 26
+     - 3
+     - 1
+     - 1
+     - 2
+   * - tt_passives_high
+     - 163
+     - 106
+     - 153
+     - 7
+     - 26
+     - 3
+     - 2
+     - 1
      - 1
    * - tt_passives_low
-     - 218
-     - 140
-     - 145
-     - 7
-     - 22
-     - 4
-     - 2
-     - 1
-   * - sf_cold_4v5
-     - 235
-     - 115
      - 162
-     - 8
-     - 27
+     - 107
+     - 136
+     - 6
+     - 23
      - 3
      - 2
      - 1
-   * - sf_hot_4v5
-     - 200
-     - 134
-     - 147
+     - 2
+   * - sf_cold_4v5
+     - 177
+     - 99
+     - 142
      - 7
-     - 26
-     - 4
+     - 24
+     - 3
      - 2
      - 1
+     - 2
+   * - sf_hot_4v5
+     - 150
+     - 96
+     - 138
+     - 12
+     - 23
+     - 3
+     - 2
+     - 1
+     - 2
    * - fs_cold_4v5
-     - 196
-     - 157
-     - 184
-     - 18
-     - 25
-     - 4
+     - 170
+     - 106
+     - 148
+     - 14
+     - 24
+     - 3
      - 2
      - 1
+     - 2
    * - fs_hot_4v5
-     - 180
-     - 131
-     - 173
-     - 19
-     - 26
-     - 4
+     - 156
+     - 93
+     - 146
+     - 13
+     - 24
+     - 3
      - 2
      - 1
+     - 2
    * - sf_cold_5v5
      -
      -
      -
-     - 8
-     - 27
-     - 4
+     - 7
+     - 19
+     - 3
      - 2
      - 1
+     - 2
    * - sf_hot_5v5
      -
      -
      -
-     - 12
+     - 10
      - 21
      - 3
      - 2
+     - 1
      - 1
    * - fs_cold_5v5
      -
      -
      -
-     - 8
-     - 18
-     - 4
+     - 7
+     - 22
+     - 3
      - 2
+     - 1
      - 1
    * - fs_hot_5v5
      -
      -
      -
-     - 16
-     - 24
-     - 4
+     - 14
+     - 20
+     - 3
      - 2
      - 1
+     - 2
    * - tt_passives_high_5v5
      -
      -
      -
-     - 8
-     - 23
+     - 7
+     - 22
      - 3
      - 2
+     - 1
      - 1
    * - tt_passives_low_5v5
      -
      -
      -
-     - 8
-     - 24
+     - 7
+     - 18
      - 4
      - 2
+     - 1
      - 1
 
 Runs that failed

@@ -292,6 +292,20 @@ def test_every_case_has_a_corner():
     assert {corner["name"] for corner in config["corner"]} == set(crossings.CASES)
 
 
+@pytest.mark.parametrize("bench, schematic", [("summing_check", True), ("share_check", False), ("settle", False)])
+def test_only_the_device_reading_deck_runs_on_the_schematic(tmp_path, monkeypatch, bench, schematic):
+    commands = []
+
+    def run(command, **kwargs):
+        commands.append(command)
+        return subprocess.CompletedProcess(command, 2, "", "stop here")
+
+    monkeypatch.setattr(crossings.subprocess, "run", run)
+    (tmp_path / "sim").mkdir()
+    crossings.run_case(bench, "sf_cold", tmp_path, [{}])
+    assert ("--schematic" in commands[0]) == schematic
+
+
 # a bench that does not run fails the script
 
 def fake_signoff(tmp_path, stdout, returncode, logs):

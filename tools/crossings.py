@@ -22,6 +22,9 @@ CHANNEL_BENCHES = ["line", "startup", "settle", "stability"]
 BLOCK_BENCHES = ["rdac_check", "vdd_sense_check", "level_shifter_check", "share_check", "summing_check"]
 EVERY_BENCH = CHANNEL_BENCHES + BLOCK_BENCHES
 HIGH_SUPPLY_BENCHES = ["stability"] + BLOCK_BENCHES
+# decks that read device operating points by instance path, which only the
+# schematic keeps; they run with every cell as its schematic
+SCHEMATIC_BENCHES = ["summing_check"]
 
 # benches run at each corner of the crossings configuration
 CASES = {
@@ -238,6 +241,8 @@ def at_combinations(limits, bench):
 def run_case(bench, corner, out, runs_expected):
     folder = out / "sim" / f"{bench}.{corner}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(folder)]
+    if bench in SCHEMATIC_BENCHES:
+        command.append("--schematic")
     start = time.monotonic()
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     seconds = time.monotonic() - start
