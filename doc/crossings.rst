@@ -754,7 +754,8 @@ at every crossing, and with slow nfets, fast pfets and 85 C (sf_hot at every
 VDD2) MN8 keeps only 86 to 90 mV at code 255: pdn, MN8's drain, sits one
 slow nfet's gate drive above ground, lowest when hot, while the triode drop
 under vbnc grows with temperature. It stands in signoff/pending under
-summing_headroom_hot.
+summing_headroom_hot; one attempt is recorded in
+doc/failures.rst.
 
 Run time
 --------

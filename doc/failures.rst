@@ -348,6 +348,14 @@ uA of boost). On the schematic settle bench at ss_hot the worst edge takes
 1.67 us, the falling release 6.4 V/us with 1.0 % near-end overshoot;
 doubling both boost limits (the first stretch attempt below) had given 4.7 %.
 
+At the crossings MN8 keeps only 86 to 90 mV with slow nfets, fast pfets and
+85 C (make crossings). XMNB2T at L = 8 instead of 10 moves about 60 mV from
+MN5 to MN8 and gives every device 100 mV at every crossing (block deck,
+schematic), but the lower vbnc slowed the falling release at ss_hot from 1.77
+to 1.89 us and its slew from 4.83 to 4.76 V/us (settle bench, extracted,
+scratch run), close to the model_slew row's 4.6 V/us. Dropped; the row stands
+in signoff/pending.
+
 Stretch settling
 ----------------
 
