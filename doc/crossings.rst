@@ -181,20 +181,25 @@ them with the crossing's models, passives and temperature.
 The script reads every figure from each run's log and exits non-zero when a
 bench does not run, when signoff voids a run, or when a figure is missing,
 garbled or printed twice with different values. For the stability bench it
-reports the case with the least phase margin. It marks each figure against
-the specification's limit where a locked row holds at every corner (settle
-2.5 us, phase margin 45 deg, start-up 10 us, unsafe time 0 ns, line error
-1 LSB) and otherwise against the plan's targets: overshoot under 1 % of the
-step at the near and the far end, release to drive 0.2 us, DAC tap settling
-0.1 us to 0.1 LSB, tree on-resistance under 40 kOhm at code 128, share switch
-under 1 kOhm, no unsafe time from the sensor deck, and 100 mV of Vds - Vdsat
-on every summing and cascode device of the buffer, which the plan asks at
-ss_cold and at the ss, -30 C, 5.5 V crossing and the script holds at every
-crossing. A phase margin under
-48 deg, within 3 deg of the limit, is flagged. It writes the figures to
-``build/crossings/crossings.json`` and the tables below to
-``build/crossings/crossings_tables.rst``. ``--corner`` and ``--bench`` rerun
-a part, and ``--tables`` writes the tables again from the saved figures.
+reports the case with the least phase margin. Where a locked row holds at
+every corner (settle, phase margin, start-up, start-up safety and the line
+function), the mark is signoff's own verdict, read from the row line that
+``signoff sim`` prints ("row settle, met on the schematic: ..."); the script
+does not compare those figures with the limits itself. A row line that it
+cannot read, a row that signoff did not measure and a locked row without its
+line each fail the run. The stretch rows and the rows held at named corners
+are printed as notes. The other figures are marked against the plan's targets:
+overshoot under 1 % of the step at the near and the far end, release to drive
+0.2 us, DAC tap settling 0.1 us to 0.1 LSB, tree on-resistance under 40 kOhm
+at code 128, share switch under 1 kOhm, no unsafe time from the sensor deck,
+and 100 mV of Vds - Vdsat on every summing and cascode device of the buffer,
+which the plan asks at ss_cold and at the ss, -30 C, 5.5 V crossing and the
+script holds at every crossing. A phase margin that signoff marks met but that
+is under 48 deg, within 3 deg of the limit, is flagged. The script writes the
+figures and signoff's verdicts to ``build/crossings/crossings.json`` and the
+tables below to ``build/crossings/crossings_tables.rst``. ``--corner`` and
+``--bench`` rerun a part, and ``--tables`` writes the tables again from the
+saved figures.
 
 Supply extremes
 ---------------

@@ -147,41 +147,109 @@ def test_worst_of_nothing_fails():
         crossings.worst([], "max")
 
 
-def test_limits_come_from_the_locked_rows():
-    assert LIMITS[("settle", "settle_us")] == ("max", 2.5, "settle")
-    assert LIMITS[("stability", "phase_margin_deg")] == ("min", 45.0, "phase_margin")
-    assert LIMITS[("startup", "unsafe_ns")] == ("max", 0.0, "startup_safe")
-    assert LIMITS[("startup", "startup_us")] == ("max", 10.0, "startup")
-    assert LIMITS[("line", "error_lsb")] == ("max", 1.0, "function")
+def test_locked_rows_are_those_that_hold_at_every_corner():
+    assert LIMITS[("settle", "settle_us")] == ("max", "settle")
+    assert LIMITS[("stability", "phase_margin_deg")] == ("min", "phase_margin")
+    assert LIMITS[("startup", "unsafe_ns")] == ("max", "startup_safe")
+    assert LIMITS[("startup", "startup_us")] == ("max", "startup")
+    assert LIMITS[("line", "error_lsb")] == ("max", "function")
     assert ("quiescent", "idd2_ua") not in LIMITS
+    assert crossings.locked_rows(LIMITS, "settle") == ["settle"]
+    assert sorted(crossings.locked_rows(LIMITS, "startup")) == ["startup", "startup_safe"]
+    assert crossings.locked_rows(LIMITS, "share_check") == []
 
 
-@pytest.mark.parametrize("value, word", [(2.6, "missed"), (1.25, "met"), (5.0, "missed"), (2.5, "met")])
-def test_settling_marks(value, word):
-    assert crossings.judge("settle", "settle_us", value, LIMITS)[0].startswith(word)
+# signoff's verdicts on the rows
+
+SETTLE_MET = "row settle, met on the schematic: 1.81103 us (at most 2.5) at ss_hot"
+MARGIN_MISSED = ("row phase_margin, missed on the schematic: 41.2 deg (at least 45) at ff_hot code=128 lumped=0; "
+                 "6 values from 41.2 to 63.5, 1 outside")
+STRETCH_NOTE = "note: stretch row settle_stretch, missed on the schematic: 1.81103 us (at most 1.5) at ss_hot"
 
 
-@pytest.mark.parametrize("value, words", [(44.0, ["missed"]), (47.3, ["met", "flagged"]),
-                                          (49.0, ["met", "within target"]), (22.5, ["missed"])])
-def test_phase_margin_marks(value, words):
-    marks = crossings.judge("stability", "phase_margin_deg", value, LIMITS)
-    assert [mark.split(" (")[0].split(",")[0] for mark in marks] == words
+def test_a_met_row_line_is_read():
+    assert crossings.read_rows(SETTLE_MET + "\n")["settle"] == {
+        "status": "met", "schematic": True, "stretch": False, "value": pytest.approx(1.81103), "unit": "us",
+        "limit": "at most 2.5", "where": "ss_hot", "line": SETTLE_MET}
+
+
+def test_a_missed_row_line_over_its_cases_is_read():
+    row = crossings.read_rows(MARGIN_MISSED + "\n")["phase_margin"]
+    assert (row["status"], row["value"], row["unit"], row["limit"]) == ("missed", pytest.approx(41.2), "deg", "at least 45")
+    assert row["where"] == "ff_hot code=128 lumped=0"
+
+
+def test_a_stretch_note_is_read_as_a_stretch_row():
+    row = crossings.read_rows(STRETCH_NOTE + "\n")["settle_stretch"]
+    assert (row["status"], row["stretch"], row["limit"]) == ("missed", True, "at most 1.5")
+
+
+def test_a_row_without_a_unit_or_off_the_schematic_is_read():
+    row = crossings.read_rows("row failures, met: 0 (at most 0) at tt\n")["failures"]
+    assert (row["status"], row["schematic"], row["unit"], row["value"]) == ("met", False, "", 0.0)
+
+
+@pytest.mark.parametrize("line", [
+    "row settle, met on the schematic: 1.81103 us at ss_hot",
+    "row settle, passed on the schematic: 1.81103 us (at most 2.5) at ss_hot",
+    "row settle, met on the schematic: nan us (at most 2.5) at ss_hot",
+    "row settle, met on the schematic: 1.81103 us (at most 2.5)",
+    "row settle met on the schematic: 1.81103 us (at most 2.5) at ss_hot",
+    "row settle, met on the schematic: 1.81103 us (about 2.5) at ss_hot",
+])
+def test_an_unreadable_row_line_fails(line):
+    with pytest.raises(CrossingError, match="unreadable row line"):
+        crossings.read_rows(f"{line}\n")
+
+
+def test_an_unmeasured_or_repeated_row_fails():
+    with pytest.raises(CrossingError, match="did not measure row settle"):
+        crossings.read_rows("row settle, not measured: the deck printed no settle_us\n")
+    with pytest.raises(CrossingError, match="twice"):
+        crossings.read_rows(f"{SETTLE_MET}\n{SETTLE_MET}\n")
+
+
+def verdict(line):
+    name, row = next(iter(crossings.read_rows(line + "\n").items()))
+    return dict(row, name=name)
+
+
+def test_a_met_row_marks_its_figure_met():
+    assert crossings.judge("settle", "settle_us", 1.81103, verdict(SETTLE_MET)) == [
+        "met on the schematic (at most 2.5, settle)"]
+
+
+@pytest.mark.parametrize("value", [1.5e-6, -3.0, 2.6])
+def test_the_mark_of_a_locked_row_is_signoffs_not_the_scripts(value):
+    missed = SETTLE_MET.replace("met", "missed")
+    assert crossings.judge("settle", "settle_us", value, verdict(missed))[0].startswith("missed")
+    assert crossings.judge("settle", "settle_us", value, verdict(SETTLE_MET))[0].startswith("met")
+
+
+@pytest.mark.parametrize("value, line, words", [
+    (41.2, MARGIN_MISSED, ["missed"]),
+    (47.3, MARGIN_MISSED.replace("missed", "met"), ["met", "flagged"]),
+    (49.0, MARGIN_MISSED.replace("missed", "met"), ["met", "within target"]),
+])
+def test_phase_margin_marks(value, line, words):
+    marks = crossings.judge("stability", "phase_margin_deg", value, verdict(line))
+    assert [mark.split(" (")[0].split(",")[0].replace(" on the schematic", "") for mark in marks] == words
 
 
 def test_overshoot_target_and_its_sign():
-    assert crossings.judge("settle", "overshoot_near_rise_pct", 4.0, LIMITS) == ["over target (plan: overshoot under 1 % of the step)"]
-    assert crossings.judge("settle", "overshoot_far_fall_pct", 0.5, LIMITS) == ["within target"]
-    assert crossings.judge("settle", "overshoot_near_rise_pct", -2.0, LIMITS) == ["within target"]
-
-
-def test_unsafe_time_above_zero_misses():
-    assert crossings.judge("startup", "unsafe_ns", 0.0, LIMITS)[0].startswith("met")
-    assert crossings.judge("startup", "unsafe_ns", 1.0, LIMITS)[0].startswith("missed")
+    assert crossings.judge("settle", "overshoot_near_rise_pct", 4.0) == ["over target (plan: overshoot under 1 % of the step)"]
+    assert crossings.judge("settle", "overshoot_far_fall_pct", 0.5) == ["within target"]
+    assert crossings.judge("settle", "overshoot_near_rise_pct", -2.0) == ["within target"]
 
 
 @pytest.mark.parametrize("value, word", [(99.0, "over target"), (101.0, "within target"), (-20.0, "over target")])
 def test_summing_margin_target(value, word):
-    assert crossings.judge("summing_check", "margin_worst_mv", value, LIMITS)[0].startswith(word)
+    assert crossings.judge("summing_check", "margin_worst_mv", value)[0].startswith(word)
+
+
+@pytest.mark.parametrize("value, word", [(0.21, "over target"), (0.19, "within target")])
+def test_release_to_drive_target(value, word):
+    assert crossings.judge("line", "release_to_drive_us", value)[0].startswith(word)
 
 
 SUMMING_LOG = """follower_error_mv_code0 = -0.12
@@ -209,14 +277,25 @@ def test_short_marks_put_a_miss_first():
     assert crossings.short_mark([]) == ""
 
 
+MARGIN_MET = "row phase_margin, met on the schematic: 47.3 deg (at least 45) at sf_cold code=1 lumped=0; 2 values from 47.3 to 55"
+
+
 @pytest.mark.parametrize("order", [[47.3, 55.0], [55.0, 47.3]])
 def test_summary_reports_the_worst_run_whole(order):
     runs = [{"at": {"code": index, "lumped": 0}, "figures": crossings.read_run("stability", stability_log(margin, 1e6 * margin))}
             for index, margin in enumerate(order)]
-    summary = crossings.summarise({"bench": "stability", "runs": runs}, LIMITS)
+    rows = crossings.read_rows(MARGIN_MET + "\n")
+    summary = crossings.summarise({"bench": "stability", "corner": "sf_cold", "runs": runs, "rows": rows}, LIMITS)
     assert summary["phase_margin_deg"]["value"] == pytest.approx(47.3)
     assert summary["crossing_hz"]["value"] == pytest.approx(47.3e6)
     assert summary["phase_margin_deg"]["where"] == f"code {order.index(47.3)}, lumped 0"
+    assert summary["phase_margin_deg"]["marks"] == ["met on the schematic (at least 45, phase_margin)", "flagged, near the limit"]
+
+
+def test_summary_without_the_verdict_of_a_locked_row_fails():
+    runs = [{"at": {"code": 0, "lumped": 0}, "figures": crossings.read_run("stability", stability_log(55.0, 1e6))}]
+    with pytest.raises(CrossingError, match="no verdict on row phase_margin"):
+        crossings.summarise({"bench": "stability", "corner": "sf_cold", "runs": runs, "rows": {}}, LIMITS)
 
 
 def test_stability_sweeps_the_rows_codes_and_loads():
@@ -302,7 +381,7 @@ def test_only_the_device_reading_deck_runs_on_the_schematic(tmp_path, monkeypatc
 
     monkeypatch.setattr(crossings.subprocess, "run", run)
     (tmp_path / "sim").mkdir()
-    crossings.run_case(bench, "sf_cold", tmp_path, [{}])
+    crossings.run_case(bench, "sf_cold", tmp_path, [{}], [])
     assert ("--schematic" in commands[0]) == schematic
 
 
@@ -318,29 +397,55 @@ def fake_signoff(tmp_path, stdout, returncode, logs):
     return run
 
 
+SETTLE_OUT = """settle sf_cold: settle_code_rise_us=2.0143, settle_us=2.0497 and 12 more
+row settle, met on the schematic: 2.0497 us (at most 2.5) at sf_cold
+row settle_stretch, missed on the schematic: 2.0497 us (at most 1.5) at sf_cold
+Not a sign-off. Schematic of kimo_bias; runs in build/x/spec
+"""
+
+
 def test_a_run_with_its_figures_passes(tmp_path, monkeypatch):
     (tmp_path / "sim").mkdir()
-    monkeypatch.setattr(crossings.subprocess, "run", fake_signoff(tmp_path, "", 1, {"sf_cold": SETTLE_LOG}))
-    result = crossings.run_case("settle", "sf_cold", tmp_path, [{}])
+    monkeypatch.setattr(crossings.subprocess, "run", fake_signoff(tmp_path, SETTLE_OUT, 1, {"sf_cold": SETTLE_LOG}))
+    result = crossings.run_case("settle", "sf_cold", tmp_path, [{}], ["settle"])
     assert result["error"] is None
     assert result["runs"][0]["figures"]["settle_us"] == pytest.approx(2.0497)
+    assert result["rows"]["settle"]["status"] == "met"
+    assert result["notes"] == ["row settle_stretch, missed on the schematic: 2.0497 us (at most 1.5) at sf_cold"]
+    summary = crossings.summarise(result, LIMITS)
+    assert summary["settle_us"]["marks"] == ["met on the schematic (at most 2.5, settle)"]
+
+
+def test_a_missed_locked_row_is_marked_missed(tmp_path, monkeypatch):
+    (tmp_path / "sim").mkdir()
+    stdout = SETTLE_OUT.replace("row settle, met", "row settle, missed")
+    monkeypatch.setattr(crossings.subprocess, "run", fake_signoff(tmp_path, stdout, 1, {"sf_cold": SETTLE_LOG}))
+    result = crossings.run_case("settle", "sf_cold", tmp_path, [{}], ["settle"])
+    assert result["error"] is None
+    assert crossings.summarise(result, LIMITS)["settle_us"]["marks"] == ["missed on the schematic (at most 2.5, settle)"]
 
 
 @pytest.mark.parametrize("stdout, code, logs, says", [
     ("", 2, {}, "exited"),
     ("settle sf_cold: the deck ran at 27 C, not -30 C\n", 1, {"sf_cold": SETTLE_LOG}, "signoff says"),
-    ("", 0, {}, "no run log"),
-    ("", 0, {"sf_cold": SETTLE_LOG.replace("settle_us", "settled")}, "settle_us"),
+    (SETTLE_OUT, 0, {}, "no run log"),
+    (SETTLE_OUT, 0, {"sf_cold": SETTLE_LOG.replace("settle_us", "settled")}, "settle_us"),
+    (SETTLE_OUT.replace("row settle, met", "row settle, fine"), 0, {"sf_cold": SETTLE_LOG}, "unreadable row line"),
+    (SETTLE_OUT.replace("(at most 2.5) ", ""), 0, {"sf_cold": SETTLE_LOG}, "unreadable row line"),
+    ("".join(line + "\n" for line in SETTLE_OUT.splitlines() if not line.startswith("row settle,")), 0,
+     {"sf_cold": SETTLE_LOG}, "no verdict on the locked row settle"),
+    (SETTLE_OUT.replace("row settle,", "note: stretch row settle,"), 0, {"sf_cold": SETTLE_LOG},
+     "no verdict on the locked row settle"),
 ])
 def test_a_run_that_fails_is_reported(tmp_path, monkeypatch, stdout, code, logs, says):
     (tmp_path / "sim").mkdir()
     monkeypatch.setattr(crossings.subprocess, "run", fake_signoff(tmp_path, stdout, code, logs))
-    result = crossings.run_case("settle", "sf_cold", tmp_path, [{}])
+    result = crossings.run_case("settle", "sf_cold", tmp_path, [{}], ["settle"])
     assert says in result["error"]
 
 
 def test_a_failed_run_fails_the_script(tmp_path, monkeypatch):
-    def run_case(bench, corner, out, runs):
+    def run_case(bench, corner, out, runs, locked):
         return {"bench": bench, "corner": corner, "seconds": 1.0, "runs": [], "notes": [], "error": "no run log"}
     monkeypatch.setattr(crossings, "run_case", run_case)
     assert crossings.main(["--out", str(tmp_path), "--corner", "sf_cold", "--bench", "settle"]) == 1
@@ -349,16 +454,27 @@ def test_a_failed_run_fails_the_script(tmp_path, monkeypatch):
 
 def test_a_partial_run_keeps_the_other_cases(tmp_path, monkeypatch):
     earlier = {"bench": "line", "corner": "sf_hot", "seconds": 150.0, "notes": [], "error": None,
-               "runs": [{"at": {}, "figures": {"error_lsb": 0.3, "release_to_drive_us": 0.19}}]}
+               "runs": [{"at": {}, "figures": {"error_lsb": 0.3, "release_to_drive_us": 0.19}}],
+               "rows": crossings.read_rows("row function, met on the schematic: 0.3 LSB (at most 1) at sf_hot\n")}
     (tmp_path / "crossings.json").write_text(crossings.json.dumps([earlier]))
 
-    def run_case(bench, corner, out, runs):
+    def run_case(bench, corner, out, runs, locked):
+        assert locked == ["settle"]
         return {"bench": bench, "corner": corner, "seconds": 1.0, "notes": [], "error": None,
-                "runs": [{"at": {}, "figures": crossings.read_run("settle", SETTLE_LOG)}]}
+                "runs": [{"at": {}, "figures": crossings.read_run("settle", SETTLE_LOG)}],
+                "rows": crossings.read_rows(SETTLE_OUT)}
     monkeypatch.setattr(crossings, "run_case", run_case)
     assert crossings.main(["--out", str(tmp_path), "--corner", "sf_cold", "--bench", "settle"]) == 0
     kept = crossings.json.loads((tmp_path / "crossings.json").read_text())
     assert {(result["corner"], result["bench"]) for result in kept} == {("sf_cold", "settle"), ("sf_hot", "line")}
+
+
+def test_figures_without_row_verdicts_fail_the_tables(tmp_path):
+    earlier = {"bench": "line", "corner": "sf_hot", "seconds": 150.0, "notes": [], "error": None,
+               "runs": [{"at": {}, "figures": {"error_lsb": 0.3, "release_to_drive_us": 0.19}}]}
+    (tmp_path / "crossings.json").write_text(crossings.json.dumps([earlier]))
+    with pytest.raises(SystemExit, match="no verdict on row function"):
+        crossings.main(["--out", str(tmp_path), "--tables"])
 
 
 def test_an_unknown_corner_is_refused(tmp_path):

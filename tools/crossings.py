@@ -87,6 +87,10 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*(\w+)\s*=\s*(\S+)(?:\s.*)?$")
 RON_LINE = re.compile(rf"^ron code (\d+) kohm ({NUMBER})\s*$")
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR)\b|failed!|^\s*Fatal|doAnalyses: |Timestep too small")
+# signoff's verdict on a row, as 'signoff sim' prints it and as 'signoff run' notes a stretch row
+ROW_LINE = re.compile(r"^(note: stretch )?row (\w[\w.+-]*), (met|missed|not measured)( on the schematic)?: (.*)$")
+ROW_TEXT = re.compile(rf"^({NUMBER})(?: (\S+))? \((at (?:least|most) {NUMBER}(?:, at most {NUMBER})?)\) at (\S.*?)"
+                      rf"(?:; \d+ values from {NUMBER} to {NUMBER}(?:, \d+ outside)?)?$")
 
 
 class CrossingError(Exception):
@@ -155,6 +159,27 @@ def read_run(bench, text):
     return read_figures(text, names)
 
 
+def read_rows(text):
+    """signoff's verdict on each row that it prints: row name -> status, value, unit, limit, where and line."""
+    rows = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not re.match(r"^(note: stretch )?row ", line):
+            continue
+        match = ROW_LINE.match(line)
+        if match and match[3] == "not measured":
+            raise CrossingError(f"signoff did not measure row {match[2]}: {match[5]}")
+        figure = ROW_TEXT.match(match[5]) if match else None
+        if not figure:
+            raise CrossingError(f"unreadable row line: {line!r}")
+        if match[2] in rows:
+            raise CrossingError(f"row {match[2]} is printed twice")
+        rows[match[2]] = {"status": match[3], "schematic": bool(match[4]), "stretch": bool(match[1]),
+                          "value": float(figure[1]), "unit": figure[2] or "", "limit": figure[3], "where": figure[4],
+                          "line": line}
+    return rows
+
+
 def check_signoff_output(text, bench, corner):
     """Refuses any line of signoff's output that is neither figures, a row, a note nor its last line."""
     # a long list of figures ends in "and N more"
@@ -169,8 +194,10 @@ def check_signoff_output(text, bench, corner):
         raise CrossingError(f"signoff says: {line.strip()}")
 
 
-def notes(text):
-    return [line.strip() for line in text.splitlines() if "note:" in line]
+def notes(text, locked):
+    """signoff's notes and its row lines other than the locked rows': stretch rows, rows held at other corners."""
+    return [line.strip() for line in text.splitlines()
+            if "note:" in line or line.startswith("row ") and line.split(",", 1)[0][4:] not in locked]
 
 
 # worst cases and marks
@@ -195,7 +222,7 @@ def mark(value, kind, bound):
 
 
 def spec_limits(limits):
-    """(bench, figure) -> (kind, bound, row) for the locked rows that hold at every corner."""
+    """(bench, figure) -> (kind, row) for the locked rows that hold at every corner; the kind picks a worst run."""
     found = {}
     for row in limits.get("spec", []):
         if row.get("stretch") or "corners" in row or "samples" in row:
@@ -203,17 +230,20 @@ def spec_limits(limits):
         bench, figure = row["figure"].split(".", 1)
         for kind in ("min", "max"):
             if kind in row:
-                found[(bench, figure)] = (kind, float(row[kind]), row["name"])
+                found[(bench, figure)] = (kind, row["name"])
     return found
 
 
-def judge(bench, figure, value, limits):
-    """Marks of one figure: against the specification's limit and against the plan's target."""
+def locked_rows(limits, bench):
+    return [row for (source, _), (_, row) in limits.items() if source == bench]
+
+
+def judge(bench, figure, value, verdict=None):
+    """Marks of one figure: signoff's verdict on its locked row, then the plan's target."""
     marks = []
-    if (bench, figure) in limits:
-        kind, bound, row = limits[(bench, figure)]
-        marks.append(f"{mark(value, kind, bound)} (limit {bound:g}, {row})")
-        if marks[0].startswith("missed"):
+    if verdict is not None:
+        marks.append(f"{verdict['status']}{' on the schematic' * verdict['schematic']} ({verdict['limit']}, {verdict['name']})")
+        if verdict["status"] == "missed":
             return marks
     if (bench, figure) in TARGETS:
         kind, bound, label = TARGETS[(bench, figure)]
@@ -238,7 +268,7 @@ def at_combinations(limits, bench):
 
 # running
 
-def run_case(bench, corner, out, runs_expected):
+def run_case(bench, corner, out, runs_expected, locked):
     folder = out / "sim" / f"{bench}.{corner}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(folder)]
     if bench in SCHEMATIC_BENCHES:
@@ -246,13 +276,19 @@ def run_case(bench, corner, out, runs_expected):
     start = time.monotonic()
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     seconds = time.monotonic() - start
-    result = {"bench": bench, "corner": corner, "seconds": round(seconds, 1), "runs": [], "notes": [], "error": None}
+    result = {"bench": bench, "corner": corner, "seconds": round(seconds, 1), "runs": [], "rows": {}, "notes": [],
+              "error": None}
     (out / "sim" / f"{bench}.{corner}.out").write_text(done.stdout + done.stderr)
     try:
         if done.returncode not in (0, 1):
             raise CrossingError(f"signoff exited with {done.returncode}: {(done.stderr or done.stdout).strip()[-300:]}")
         check_signoff_output(done.stdout, bench, corner)
-        result["notes"] = notes(done.stdout)
+        rows = read_rows(done.stdout)
+        missing = [row for row in locked if row not in rows or rows[row]["stretch"]]
+        if missing:
+            raise CrossingError(f"signoff printed no verdict on the locked row {', '.join(missing)}")
+        result["rows"] = {row: rows[row] for row in locked}
+        result["notes"] = notes(done.stdout, locked)
         for at in runs_expected:
             suffix = "".join(f"_{key}_{value}" for key, value in at.items())
             log = folder / "spec" / bench / f"{corner}{suffix}" / "run.log"
@@ -275,12 +311,19 @@ def summarise(result, limits):
     stability bench); benches with one run have no choice to make.
     """
     bench = result["bench"]
+    verdicts = {}
+    for (source, figure), (_, row) in limits.items():
+        if source == bench:
+            if row not in result.get("rows", {}):
+                raise CrossingError(f"{result['corner']} {bench}: the figures hold no verdict on row {row}; run it again")
+            verdicts[figure] = dict(result["rows"][row], name=row)
     key = FIGURES[bench][0]
     kind = (limits.get((bench, key)) or TARGETS.get((bench, key)) or ("max",))[0]
     where, _ = worst([(index, run["figures"][key]) for index, run in enumerate(result["runs"])], kind)
     run = result["runs"][where]
     return {figure: {"value": run["figures"][figure], "where": where_text(run["at"]),
-                     "marks": judge(bench, figure, run["figures"][figure], limits)} for figure in FIGURES[bench]}
+                     "marks": judge(bench, figure, run["figures"][figure], verdicts.get(figure))}
+            for figure in FIGURES[bench]}
 
 
 def where_text(at):
@@ -407,14 +450,18 @@ def main(argv=None):
     out = ROOT / args.out
     if args.tables:
         results = json.loads((out / "crossings.json").read_text())
-        (out / "crossings_tables.rst").write_text(tables(results, limits, corners))
+        try:
+            (out / "crossings_tables.rst").write_text(tables(results, limits, corners))
+        except CrossingError as error:
+            raise SystemExit(f"crossings: {error}") from None
         return 1 if any(result["error"] for result in results) else 0
     (out / "sim").mkdir(parents=True, exist_ok=True)
 
     jobs = [(bench, corner) for bench in EVERY_BENCH for corner in chosen_corners
             if bench in chosen_benches and bench in CASES[corner]]
     with ThreadPoolExecutor(max_workers=args.j) as pool:
-        results = list(pool.map(lambda job: run_case(*job, out, at_combinations(limits_file, job[0])), jobs))
+        results = list(pool.map(lambda job: run_case(*job, out, at_combinations(limits_file, job[0]),
+                                                     locked_rows(limits, job[0])), jobs))
 
     # a partial run replaces its own cases in the last run's figures
     if (args.corner or args.bench) and (out / "crossings.json").is_file():
@@ -424,7 +471,10 @@ def main(argv=None):
     order = {corner: index for index, corner in enumerate(CASES)}
     results.sort(key=lambda result: (order[result["corner"]], EVERY_BENCH.index(result["bench"])))
     (out / "crossings.json").write_text(json.dumps(results, indent=1) + "\n")
-    (out / "crossings_tables.rst").write_text(tables(results, limits, corners))
+    try:
+        (out / "crossings_tables.rst").write_text(tables(results, limits, corners))
+    except CrossingError as error:
+        raise SystemExit(f"crossings: {error}") from None
 
     failed = [result for result in results if result["error"]]
     for result in results:
