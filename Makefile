@@ -47,9 +47,11 @@ sequencer-bench:
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
+# each run folder gets the commit that made it (tools/run_commit.py), which make
+# readme requires; a tree with uncommitted changes is run but not recorded
 signoff: build
-	$(SIGNOFF) run $(BUFFER_CONFIG)
-	$(SIGNOFF) run $(CONFIG)
+	$(PYTHON) tools/run_commit.py --out build/signoff/kimo_buffer -- $(SIGNOFF) run $(BUFFER_CONFIG)
+	$(PYTHON) tools/run_commit.py --out build/signoff/kimo -- $(SIGNOFF) run $(CONFIG)
 
 check: pytest signoff
 
@@ -60,7 +62,8 @@ line: sequencer layout
 # the offset row on the schematic at tt, beside the extracted figure in the README
 .PHONY: offset-schematic
 offset-schematic:
-	$(SIGNOFF) sim $(CONFIG) offset --corner tt --schematic --out build/offset_schematic
+	$(PYTHON) tools/run_commit.py --out build/offset_schematic -- \
+		$(SIGNOFF) sim $(CONFIG) offset --corner tt --schematic --out build/offset_schematic
 
 # the README's results tables from the sign-off's run folders (after make
 # signoff and make offset-schematic)

@@ -1,7 +1,9 @@
 import importlib.util
+import json
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -10,6 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "readme_run"
 RUNS = ["runs/kimo_buffer", "runs/kimo"]
 SCHEMATIC = ["runs/offset_schematic"]
+# the commit that the case's run folders recorded (run_commit.json)
+COMMIT = "0123456789abcdef0123456789abcdef01234567"
 
 
 def load(name, path):
@@ -21,6 +25,8 @@ def load(name, path):
 
 readme = load("readme_results", ROOT / "tools" / "readme_results.py")
 ResultsError = readme.ResultsError
+# the recorder as the generator imported it, with the same error class
+run_commit = readme.run_commit
 
 
 def git(root, *args):
@@ -37,7 +43,7 @@ def tree(tmp_path):
 
 @pytest.fixture(scope="module")
 def block():
-    return readme.results(CASE, RUNS, SCHEMATIC, "abc123")
+    return readme.results(CASE, RUNS, SCHEMATIC, COMMIT)
 
 
 # the case's table
@@ -56,7 +62,27 @@ def test_schematic_and_extracted_stand_side_by_side(block):
 
 def test_a_pending_row_shows_its_figure_and_reason(block):
     assert "| Slew that the model bench extracts (own row) | at least 4.6 V/us | 4.2 V/us | ss_hot | not run | model " \
-           "| `python3 model/model_bench.py`, kimo_buffer extracted | fail, pending: the slew is short |" in block
+           "| `python3 model/model_bench.py`, kimo_buffer extracted, other blocks schematic " \
+           "| fail, pending: the slew is short |" in block
+
+
+def test_model_rows_say_what_the_model_was_fitted_to_or_compared_with(block):
+    blocks = "kimo_buffer extracted, other blocks schematic"
+    assert "| Model's settling against the transistors' | at most 15 % | 8.1 % | ss_hot | not run | model " \
+           f"| `python3 model/model_bench.py`, model against {blocks} | met |" in block
+    assert "| Model's settling over the code ramp (own row) | at most 2.5 us | 1.37 us | ss_hot | not run | model " \
+           f"| `python3 model/model_bench.py`, model (Verilog-A), fitted to {blocks} | met |" in block
+
+
+def test_model_labels_are_the_datasheets():
+    import datasheet_table
+    assert readme.model_source is datasheet_table.model_source
+    config = readme.load_config(CASE, "kimo")
+    blocks = "kimo_buffer extracted, other blocks schematic"
+    for figure, form in datasheet_table.MODEL_SOURCES.items():
+        assert readme.source_text(config, "model", figure).endswith(", " + form.format(blocks))
+    assert readme.source_text(config, "model", "model.slew_vus") == f"`python3 model/model_bench.py`, {blocks}"
+    assert readme.source_text(config, "settle", "settle.settle_us") == blocks
 
 
 def test_stretch_rows_come_from_the_notes(block):
@@ -77,7 +103,7 @@ def test_layout_checks_and_the_buffer_row(block):
 def test_the_runs_commit_and_version_are_named(block):
     assert block.startswith(readme.BEGIN + "\n")
     assert block.rstrip().endswith(readme.END)
-    assert "at commit abc123" in block
+    assert "at commit 0123456789ab from" in block
     assert "`signoff run signoff/kimo.toml` (signoff 1.6c, SIGNOFF OPEN, corners tt, ss_hot, runs/kimo)" in block
     assert "runs/offset_schematic (`make offset-schematic`)" in block
 
@@ -105,13 +131,13 @@ def test_check_times_come_from_the_report(block):
 ])
 def test_a_bad_report_fails(run, message):
     with pytest.raises(ResultsError, match=message):
-        readme.results(CASE, [run], SCHEMATIC, "abc123")
+        readme.results(CASE, [run], SCHEMATIC, COMMIT)
 
 
 def test_a_changed_input_fails(tree):
     (tree / "cells" / "kimo_share.spice").write_text("* changed after the run\n")
     with pytest.raises(ResultsError, match="kimo_buffer/report.json: inputs differ from this tree: cells/kimo_share.spice"):
-        readme.results(tree, RUNS, SCHEMATIC, "abc123")
+        readme.results(tree, RUNS, SCHEMATIC, COMMIT)
 
 
 @pytest.mark.parametrize("folder, message", [
@@ -120,28 +146,28 @@ def test_a_changed_input_fails(tree):
 ])
 def test_a_bad_schematic_run_fails(folder, message):
     with pytest.raises(ResultsError, match=message):
-        readme.results(CASE, RUNS, [folder], "abc123")
+        readme.results(CASE, RUNS, [folder], COMMIT)
 
 
 def test_an_extracted_run_in_the_schematic_folder_fails(tree):
     values = tree / "runs" / "offset_schematic" / "spec" / "values.csv"
     values.write_text(values.read_text().replace(",schematic\n", ",extracted\n", 1))
     with pytest.raises(ResultsError, match="not the schematic"):
-        readme.results(tree, RUNS, SCHEMATIC, "abc123")
+        readme.results(tree, RUNS, SCHEMATIC, COMMIT)
 
 
 def test_a_missing_log_figure_fails(tree):
     log = tree / "runs" / "kimo" / "spec" / "settle" / "ss_hot" / "run.log"
     log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if not line.startswith("slew_fall")))
     with pytest.raises(ResultsError, match="slew_fall_vus printed 0 times"):
-        readme.results(tree, RUNS, SCHEMATIC, "abc123")
+        readme.results(tree, RUNS, SCHEMATIC, COMMIT)
 
 
 def test_a_figure_printed_twice_fails(tree):
     log = tree / "runs" / "kimo" / "spec" / "line" / "tt" / "run.log"
     log.write_text(log.read_text() + "release_to_drive_us = 0.3\n")
     with pytest.raises(ResultsError, match="release_to_drive_us printed 2 times"):
-        readme.results(tree, RUNS, SCHEMATIC, "abc123")
+        readme.results(tree, RUNS, SCHEMATIC, COMMIT)
 
 
 # reading
@@ -199,26 +225,146 @@ def test_a_readme_without_markers_fails():
         readme.replace_block("# kimo\n", readme.BEGIN + "\n" + readme.END + "\n")
 
 
-def test_main_writes_the_readme_at_the_trees_commit(tree, capsys):
+def committed(tree):
+    """The case as a repository whose run folders, git-ignored as build/ is, recorded its HEAD."""
+    (tree / ".gitignore").write_text("runs/\n")
+    (tree / "model").mkdir()
+    (tree / "model" / "fit.py").write_text("# a script that the model bench runs, in no report's inputs\n")
     git(tree, "init", "-q")
     git(tree, "add", ".")
     git(tree, "commit", "-q", "-m", "case")
-    commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=tree, capture_output=True,
-                            text=True, check=True).stdout.strip()
-    argv = ["--root", str(tree), "--schematic", SCHEMATIC[0], "--write"] + [part for run in RUNS for part in ("--run", run)]
-    assert readme.main(argv) == 0
+    commit = run_commit.head(tree)
+    for folder in RUNS + SCHEMATIC:
+        run_commit.write_record(tree / folder, commit, "case")
+    return commit
+
+
+def main_argv(tree, write=False):
+    return ["--root", str(tree), "--schematic", SCHEMATIC[0]] + [part for run in RUNS for part in ("--run", run)] \
+        + (["--write"] if write else [])
+
+
+def test_main_writes_the_readme_at_the_trees_commit(tree, capsys):
+    commit = committed(tree)
+    assert readme.main(main_argv(tree, write=True)) == 0
     text = (tree / "README.md").read_text()
-    assert f"at commit {commit} from" in text and "old table" not in text
+    assert f"at commit {commit[:12]} from" in text and "old table" not in text
+    # the README that it wrote is the one uncommitted change that it allows
+    assert readme.main(main_argv(tree, write=True)) == 0
 
 
 def test_main_refuses_an_uncommitted_input(tree, capsys):
-    git(tree, "init", "-q")
-    git(tree, "add", ".")
-    git(tree, "commit", "-q", "-m", "case")
+    committed(tree)
     (tree / "cells" / "kimo_share.spice").write_text("* changed\n")
-    argv = ["--root", str(tree), "--schematic", SCHEMATIC[0]] + [part for run in RUNS for part in ("--run", run)]
-    assert readme.main(argv) == 1
-    assert "differ from commit" in capsys.readouterr().err
+    assert readme.main(main_argv(tree)) == 1
+    assert "the tree differs from commit" in capsys.readouterr().err
+
+
+def test_main_refuses_an_uncommitted_script_that_no_report_lists(tree, capsys):
+    committed(tree)
+    (tree / "model" / "fit.py").write_text("# edited after the run\n")
+    assert readme.main(main_argv(tree)) == 1
+    err = capsys.readouterr().err
+    assert "differs from commit" in err and "model/fit.py" in err
+
+
+def test_main_refuses_runs_of_an_earlier_commit(tree, capsys):
+    earlier = committed(tree)
+    (tree / "model" / "fit.py").write_text("# the fit, changed and committed after the runs\n")
+    git(tree, "commit", "-q", "-am", "fit")
+    assert readme.main(main_argv(tree)) == 1
+    assert f"runs/kimo_buffer was run at commit {earlier[:12]}" in capsys.readouterr().err
+
+
+def test_main_refuses_a_schematic_run_of_another_commit(tree, capsys):
+    commit = committed(tree)
+    run_commit.write_record(tree / SCHEMATIC[0], "f" * 40, "case")
+    assert readme.main(main_argv(tree)) == 1
+    assert f"runs/offset_schematic was run at commit ffffffffffff, not at this tree's {commit[:12]}" \
+        in capsys.readouterr().err
+
+
+# the commit record
+
+@pytest.mark.parametrize("folder", RUNS + SCHEMATIC)
+def test_a_run_folder_recorded_at_another_commit_fails(tree, folder):
+    run_commit.write_record(tree / folder, "f" * 40, "case")
+    with pytest.raises(ResultsError, match=f"{folder} was run at commit ffffffffffff, not at this tree's 0123456789ab"):
+        readme.results(tree, RUNS, SCHEMATIC, COMMIT)
+
+
+@pytest.mark.parametrize("folder", RUNS + SCHEMATIC)
+def test_a_run_folder_without_a_record_fails(tree, folder):
+    (tree / folder / run_commit.RECORD).unlink()
+    with pytest.raises(ResultsError, match="no commit record .*make signoff or make offset-schematic"):
+        readme.results(tree, RUNS, SCHEMATIC, COMMIT)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("{\"commit\": \"0123456789ab", "not JSON"),
+    ("[]\n", "no full commit hash"),
+    ("{\"command\": \"case\"}\n", "no full commit hash"),
+    ("{\"commit\": \"0123456789ab\"}\n", "no full commit hash"),
+    ("{\"commit\": \"" + "g" * 40 + "\"}\n", "no full commit hash"),
+])
+def test_a_garbled_record_fails(tree, text, message):
+    (tree / SCHEMATIC[0] / run_commit.RECORD).write_text(text)
+    with pytest.raises(ResultsError, match=message):
+        readme.results(tree, RUNS, SCHEMATIC, COMMIT)
+
+
+def repository(tmp_path):
+    root = tmp_path / "repo"
+    root.mkdir()
+    (root / "fit.py").write_text("# a tracked script\n")
+    git(root, "init", "-q")
+    git(root, "add", ".")
+    git(root, "commit", "-q", "-m", "start")
+    return root
+
+
+def record_run(root, out, script):
+    """run_commit on a command that makes the run folder out after script, a line of Python in root."""
+    code = f"import os, pathlib, subprocess; os.chdir({str(root)!r}); {script}; pathlib.Path({str(out)!r}).mkdir(exist_ok=True)"
+    return run_commit.main(["--root", str(root), "--out", str(out), "--", sys.executable, "-c", code])
+
+
+def test_a_clean_tree_is_recorded_after_the_run(tmp_path):
+    root = repository(tmp_path)
+    out = tmp_path / "run"
+    assert record_run(root, out, "pass") == 0
+    record = json.loads((out / run_commit.RECORD).read_text())
+    assert record["commit"] == run_commit.head(root) and record["command"].startswith(sys.executable)
+    assert run_commit.read_record(out) == run_commit.head(root)
+
+
+@pytest.mark.parametrize("script, status, message", [
+    ("pass", 0, "uncommitted changes to fit.py"),
+    ("raise SystemExit(3)", 3, "exited with 3"),
+])
+def test_a_dirty_tree_or_a_failed_run_is_run_but_not_recorded(tmp_path, capsys, script, status, message):
+    root = repository(tmp_path)
+    out = tmp_path / "run"
+    out.mkdir()
+    run_commit.write_record(out, run_commit.head(root), "an older run")
+    if status == 0:
+        (root / "fit.py").write_text("# edited\n")
+    assert record_run(root, out, script) == status
+    assert message in capsys.readouterr().err
+    assert not (out / run_commit.RECORD).exists()
+
+
+@pytest.mark.parametrize("script, message", [
+    ("pathlib.Path('fit.py').write_text('# edited during the run')", "uncommitted changes to fit.py"),
+    ("subprocess.run(['git', '-c', 'user.name=k', '-c', 'user.email=k@example.com', 'commit', '-q', "
+     "'--allow-empty', '-m', 'later'], check=True)", "HEAD moved"),
+])
+def test_a_tree_changed_during_the_run_is_not_recorded(tmp_path, capsys, script, message):
+    root = repository(tmp_path)
+    out = tmp_path / "run"
+    assert record_run(root, out, script) == 0
+    assert message in capsys.readouterr().err
+    assert out.is_dir() and not (out / run_commit.RECORD).exists()
 
 
 def test_the_readme_has_one_results_block():

@@ -231,12 +231,18 @@ def figure(report, row):
     return value
 
 
+def model_source(figure, simulated):
+    """A row's Source from what its bench simulated: for the model's own
+    figures, that the model was fitted to it or compared with it. The README's
+    tables (tools/readme_results.py) take the same words from here."""
+    form = MODEL_SOURCES.get(figure)
+    return form.format(simulated) if form else simulated
+
+
 def row_source(row, run_folder, netlists):
     """The Source column: what the bench simulated, and for the model's own
     figures, that the model was fitted to it or compared with it."""
-    simulated = source(run_folder, row.bench, netlists)
-    form = MODEL_SOURCES.get(row.figure)
-    return form.format(simulated) if form else simulated
+    return model_source(row.figure, source(run_folder, row.bench, netlists))
 
 
 def build(report_path, limits_path):

@@ -6,8 +6,12 @@ configuration (signoff/NAME.toml and what it includes), the figures that no
 row holds from the same run's logs, each run folder's file times, and the
 figures of schematic runs of `signoff sim --schematic` (make
 offset-schematic). A report is refused unless its verdict is PASS or OPEN and
-every input that it lists has the same hash in this tree, with no uncommitted
-change, so that the commit named above the tables made the run.
+every input that it lists has the same hash in this tree. Every run folder,
+the schematic runs' too, must hold the commit that tools/run_commit.py
+recorded before its run (make signoff, make offset-schematic), and that commit
+must be HEAD, with no uncommitted change to a tracked file but the README
+itself, so that the commit named above the tables made every run with every
+script that its benches ran, listed among the report's inputs or not.
 """
 
 import argparse
@@ -17,10 +21,14 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import run_commit  # noqa: E402
+from datasheet_table import model_source  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ["build/signoff/kimo_buffer", "build/signoff/kimo"]
@@ -98,19 +106,27 @@ def changed_inputs(report, root):
     return changed
 
 
-def tree_commit(root, paths):
-    """HEAD's commit, refused if any of the paths that git tracks differs from it."""
-    def git(*args):
-        done = subprocess.run(["git", *args], cwd=root, capture_output=True, text=True)
-        if done.returncode:
-            raise ResultsError(f"git {' '.join(args)}: {done.stderr.strip()}")
-        return done.stdout
-    commit = git("rev-parse", "--short=12", "HEAD").strip()
-    names = sorted({os.path.normpath(path) for path in paths})
-    dirty = git("status", "--porcelain", "--untracked-files=no", "--", *names).splitlines() if names else []
-    if dirty:
-        raise ResultsError(f"inputs of the run differ from commit {commit}: {', '.join(line[3:] for line in dirty)}")
+def tree_commit(root):
+    """HEAD's full commit, refused if any file that git tracks but the README differs from it."""
+    try:
+        commit = run_commit.head(root)
+        changed = [name for name in run_commit.uncommitted(root) if name != README]
+    except run_commit.RecordError as err:
+        raise ResultsError(str(err)) from None
+    if changed:
+        raise ResultsError(f"the tree differs from commit {commit[:12]}: {', '.join(changed)}; "
+                           "the tables come only from a tree without uncommitted changes")
     return commit
+
+
+def check_record(folder, commit):
+    """Refuse a run folder whose recorded commit is missing, garbled or not commit."""
+    try:
+        recorded = run_commit.read_record(folder)
+    except run_commit.RecordError as err:
+        raise ResultsError(str(err)) from None
+    if recorded != commit:
+        raise ResultsError(f"{folder} was run at commit {recorded[:12]}, not at this tree's {commit[:12]}")
 
 
 def load_config(root, name):
@@ -235,17 +251,24 @@ def limit_text(row):
     return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
 
 
-def source_text(config, bench_name):
+def source_text(config, bench_name, figure=""):
+    """What the bench ran, and for the model's own figures the datasheet's words for them."""
     bench = config["benches"].get(bench_name)
     if bench is None:
         return "no such bench"
-    extracted = ", ".join(cell["name"] for cell in config["layout_cells"])
+    drawn = [cell["name"] for cell in config["layout_cells"]]
+    extracted = ", ".join(drawn)
     if "command" in bench:
         text = f"`{bench['command']}`"
         if "no_corners" in bench:
             return f"{text}, no corner"
-        return f"{text}, {extracted} extracted" if extracted and bench.get("cell") else text
-    return f"{extracted} extracted, other blocks schematic" if extracted else "schematic"
+        cells = bench.get("cell", [])
+        cells = [cells] if isinstance(cells, str) else cells
+        if not (extracted and cells):
+            return text
+        blocks = f"{extracted} extracted" + (", other blocks schematic" if set(cells) - set(drawn) else "")
+        return f"{text}, {model_source(figure, blocks)}"
+    return model_source(figure, f"{extracted} extracted, other blocks schematic" if extracted else "schematic")
 
 
 def row_lines(report, config, schematic, where_from):
@@ -288,7 +311,7 @@ def row_lines(report, config, schematic, where_from):
             s_where, s_value, s_unit = worst(schematic[name], kind)
             schematic_text = f"{number(s_value)} {s_unit} ({s_where})"
         lines.append([label, limit_text(row), shown, where, schematic_text, bench,
-                      source_text(config, bench), status])
+                      source_text(config, bench, row["figure"]), status])
     for name, item in items.items():
         if name not in known and name != "corners":
             lines.append([name, "", item.get("text", ""), "", "not run", "", "", status_text(item)])
@@ -367,12 +390,18 @@ def corners_run(report, config):
 
 
 def results(root, runs, schematic_runs, commit):
-    """The Markdown between the README's markers."""
-    reports = [(Path(folder), load_report(Path(root) / folder)) for folder in runs]
+    """The Markdown between the README's markers, of runs that each recorded commit (HEAD's full hash)."""
+    reports = []
+    for folder in runs:
+        report = load_report(Path(root) / folder)
+        check_record(Path(root) / folder, commit)
+        reports.append((Path(folder), report))
     schematic = {}
     for folder in schematic_runs:
-        for name, values in read_values(Path(root) / folder).items():
-            schematic.setdefault(name, []).extend(values)
+        values = read_values(Path(root) / folder)
+        check_record(Path(root) / folder, commit)
+        for name, entries in values.items():
+            schematic.setdefault(name, []).extend(entries)
     said, rows, extras, times, checks = [], [], "", [], []
     for folder, report in reports:
         changed = changed_inputs(report, root)
@@ -397,7 +426,7 @@ def results(root, runs, schematic_runs, commit):
     if not extras:
         raise ResultsError("no run of the kimo configuration among the runs")
     text = [BEGIN, "",
-            f"Generated by tools/readme_results.py at commit {commit} from " + "; ".join(said)
+            f"Generated by tools/readme_results.py at commit {commit[:12]} from " + "; ".join(said)
             + (f"; schematic figures from {', '.join(schematic_runs)} (`make offset-schematic`)" if schematic_runs else "")
             + ". Figure is the worst over the corners, from the run above; Schematic is the same row in the "
             "schematic run where one was made.", "",
@@ -429,8 +458,7 @@ def main(argv=None):
     runs = args.run or RUNS
     schematic_runs = args.schematic or SCHEMATIC_RUNS
     try:
-        inputs = [name for folder in runs for name in load_report(root / folder)["inputs"]]
-        block = results(root, runs, schematic_runs, tree_commit(root, inputs))
+        block = results(root, runs, schematic_runs, tree_commit(root))
         if args.write:
             readme = root / README
             readme.write_text(replace_block(readme.read_text(), block))

@@ -45,3 +45,10 @@ max = 1.5
 unit = "us"
 stretch = true
 about = "Settling stretch goal"
+
+[[spec]]
+name = "model_agreement"
+figure = "model.settle_error_pct"
+max = 15
+unit = "%"
+about = "Model's settling against the transistors'"

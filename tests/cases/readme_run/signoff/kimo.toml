@@ -24,12 +24,19 @@ deck = "benches/line.sp"
 [[bench]]
 name = "model"
 command = "python3 model/model_bench.py"
-cell = ["kimo_buffer"]
+cell = ["kimo_share", "kimo_buffer"]
 
 [[bench]]
 name = "sequencer"
 command = "bash benches/sequencer/run.sh"
 no_corners = "RTL"
+
+[[spec]]
+name = "model_ramp_settle"
+figure = "model.ramp_settle_us"
+max = 2.5
+unit = "us"
+about = "Model's settling over the code ramp"
 
 [[spec]]
 name = "model_slew"
