@@ -14,7 +14,7 @@ XMNTS csn iso_b ct vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.
 XMP1 g2 inp csp vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58   $ 240 um2 for offset, gm/ID 13 at 1 uA
 XMP2 g1 inn csp vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58   $ 240 um2 for offset, gm/ID 13 at 1 uA
 XMPT1 pt vbp vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 2 uA, twice the vbp reference
-XMPTS csp iso pt vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ tail cut while isolated, which saves 2 uA, MPT1's finger width
+XMPTS csp iso pt vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ tail cut while isolated, which saves 2 uA, half MPT1's width
 
 * top summing mirror
 XMP5 f1 x1 vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=14 l=8 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ W/L 1.75 for 170 mV over Vdsat at ss_cold, 112 um2 for offset
@@ -88,9 +88,11 @@ XMNISW pdn iso vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.
 XCC1 f2 out sky130_fd_pr__cap_mim_m3_1 w=29 l=29   $ 1.7 pF, most of Cc
 XCC2 g2 out sky130_fd_pr__cap_mim_m3_1 w=12 l=12   $ 0.3 pF, so MN6 alone carries it on a rising edge
 
-* rising-edge boost: MNT1A adds to MNT1 once MPD1 passes three times its rest current
-* MPC copies one finger of MPD1, so the copy tracks it over corners.
-XMPL xr vbp vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=9 l=4 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58   $ 2.25 uA copy limit, 15 uA of boost, rising overshoot under 1 %
+* rising-edge boost: MNT1A adds to MNT1 past MNTH's three rest copies of MPD1
+* MPC copies one finger of MPD1, so the copy tracks it over corners. MPL runs in
+* triode below its limit and its drop spoils the copy: the boost reaches 1 uA
+* only at 5 to 6 rest currents (benches/blocks/boost_check.sp).
+XMPL xr vbp vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=9 l=4 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58   $ 2.25 uA copy limit, 15 uA of boost
 XMPC na pup xr vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ one MPD1 finger, 0.25 uA at rest
 XMNTH na vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.8 uA threshold, three rest copies
 XMNAD na na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ takes the excess
@@ -107,8 +109,9 @@ XMPF2 f2 pc vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 
 * the top mirror in range instead of letting them run to VDD2.
 XMPF1C f1 x1 m1 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ weak inversion at 7.5 uA, cuts within 0.3 V of x1's rest
 
-* falling-edge boost: MPT1A adds to MPT1 once MND1 passes twice its rest current
-* MNC copies one finger of MND1.
+* falling-edge boost: MPT1A adds to MPT1 past MPTH's two rest copies of MND1
+* MNC copies one finger of MND1; MNL's drop delays the boost as MPL's does, to
+* 3 to 6 rest currents for 1 uA.
 XMNL yf vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.6 l=8 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78   $ 2.6 uA copy limit, 19.5 uA of boost
 XMNC pa pdn yf vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ one MND1 finger, 0.25 uA at rest
 XMPTH pa vbp vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 0.5 uA threshold, two rest copies, fast onset

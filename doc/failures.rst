@@ -381,6 +381,28 @@ a scratch run of the settle bench on the schematic (whose worst edge reads
    the buffer extracted, 2.9 % and 3.1 % near-end overshoot there, and 50.5
    degrees at ss_cold with VDD2 at 5.5 V, code 255, extracted, against the
    plan's 52. Dropped.
+4. The boosts' limits moved to the mirrored side: MPC and MNC copy their
+   driver fingers straight from the rails, and a limiter in the sources of
+   MNT1A and MNT1B (NMOS, W = 15, L = 4 on vbn, 30 uA) and of MPT1A and
+   MPT1B (PMOS, W = 30, L = 1 on vbp) takes the place of MPL and MNL. The
+   boosts then reach 1 uA at 3.1 to 3.5 rest currents rising and 2.3 to
+   3.0 falling (benches/blocks/boost_check.sp, tt, ss_cold, ss_hot,
+   schematic), against 5.1 to 6.2 and 3.1 to 5.6 with the limits in the
+   copies' sources. On the schematic settle bench at ss_hot the worst edge
+   fell from 1.67 to 1.59 us (1.35 us at ss_cold, 1.52 us at ff_hot), with
+   0.8 % and 1.3 % near-end overshoot; a limiter with 20 uA a side gave 1.56
+   us and 2.6 % rising. Extracted, the worst edge stayed at 1.81 us at
+   ss_hot, the rising release after 41.4 us, held by its loop time constant
+   (0.30 us), while the falling releases came down to 1.56 us; the phase
+   margin at ff_hot, code 128, fell from 52.4 to 50.0 degrees (55.9 against
+   57.8 on the schematic), and 50.6 with MPTH at 0.75 uA. Dropped for now:
+   the drawing's wiring on x1 sets the rising time constant, and the
+   boost's gain costs margin that the plan holds at 52 degrees.
+
+The same bench, schematic, ss_hot, with MPF2 removed so that none of the
+rising boost returns into f2, settled in 3.97 us with 4.9 % near-end
+overshoot rising: the common-mode part of the boost that MPF2 carries is what
+keeps the stage out of the latch recorded above, so MPF2 stays.
 
 A smaller Miller capacitor buys the time and spends phase margin and
 overshoot, which are already short of the plan. The next step is the
