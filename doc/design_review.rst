@@ -433,3 +433,124 @@ Review of the plan for the stretch row, dot inversion and the drawn DAC
      - breaks rows
      - Not built yet (drawn DAC).
      - Not run.
+
+Fifth review: isolation, the boosts and the tools
+-------------------------------------------------
+
+Scratch decks with meters in the buffer's branches found cases 1 to 5; cases
+6 to 9 are in the tools. Rows that say not built yet stand open; the
+figures of the others name their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run, result
+   * - 1
+     - A rising share step drives f1, f2, x1 and pm up to 0.77 V above VDD2,
+       and the drain junctions carry up to 96 uA into the n-well.
+     - high
+     - Not built yet: clamps on the inner plates while isolated.
+     - Pending as share_step_excursion.
+   * - 2
+     - The floating class-AB control collapses while isolated, so a falling
+       release kicks the column the wrong way.
+     - medium
+     - Not built yet.
+     - Not run; the settle bench has no falling long release yet.
+   * - 3
+     - The boosts start far later than their thresholds: MPC's and MNC's
+       sources sit on limiters in triode.
+     - medium
+     - benches/blocks/boost_check.sp measures the onsets; the comments now
+       give them. The limits moved to the mirrored side (attempt 4 in
+       :doc:`failures`) brought the onsets to 3.1 to 3.5 rest currents, but
+       cost 2 degrees at ff_hot, and were dropped for now.
+     - ``make blocks``, schematic: 1 uA of rising boost at 5.1 to 6.2 rest
+       currents over the four corners, falling 3.1 to 5.6; unmet.
+   * - 4
+     - MPF2 returns part of the rising boost into f2.
+     - medium
+     - Kept: with MPF2 removed the settle bench at ss_hot (schematic) read
+       3.97 us and 4.9 % near-end overshoot, the latch that the fold
+       compensation was added for (:doc:`failures`).
+     - Scratch run of the settle bench, recorded.
+   * - 5
+     - Stale comments on MPL, MPTS, MN5 and MN6, the boost thresholds and MPB3.
+     - low
+     - Rewritten from the simulated figures (the boosts' onsets from the boost
+       deck, MN5's 2.1 uA from the summing deck).
+     - cells/kimo_buffer.spice, cells/kimo_bias.spice.
+   * - 6
+     - ``make readme`` accepted a run made from another tree.
+     - high
+     - tools/run_commit.py records HEAD in each run folder of ``make signoff``
+       and ``make offset-schematic`` on a clean tree only, and the README
+       generator refuses a folder whose record is not HEAD or a dirty tree.
+     - tests/test_readme_results.py: an edit outside the report's inputs and
+       a schematic run of another commit are refused.
+   * - 7
+     - tools/crossings.py judged the locked rows itself.
+     - high
+     - It takes met or missed from signoff's own row lines and fails on one it
+       cannot read; only the plan's targets are its own marks.
+     - tests/test_crossings.py; ``make crossings`` rerun with it.
+   * - 8
+     - The README labelled the model rows as transistors.
+     - medium
+     - One labelling function in tools/datasheet_table.py, used by the README
+       generator.
+     - tests/test_readme_results.py.
+   * - 9
+     - model/model_table.py typed three limits as literals.
+     - low
+     - Read from signoff/kimo.toml; a missing row fails.
+     - tests/test_model.py.
+
+Review of the plan: isolation, the pair and the drawn DAC
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run, result
+   * - 18
+     - Parking the Miller capacitors' output plates on the tap moves the
+       junction current to every release.
+     - high
+     - The Miller capacitors stay on out; the clamps are not built yet.
+     - Not run.
+   * - 19
+     - One kimo_bias for two buffers halves each buffer's class-AB stacks.
+     - breaks the pair
+     - Not built yet (dot-inversion pair).
+     - Not run.
+   * - 20
+     - Widening MP5 and MP6 moves the x1 doublet and costs phase margin at
+       the ss, -30 C, 5.5 V crossing.
+     - costs margin
+     - MP5 and MP6 at W = 14, L = 8, chosen with the cascode gates from
+       replicas and extracted stability runs (:doc:`failures`, summing
+       headroom).
+     - Stability bench, extracted: 57.7 deg at that crossing (make
+       crossings) and 52.4 deg at ff_hot, code 128 (CI run of commit
+       cdc9b61a6b19).
+   * - 21
+     - CI time with the pair.
+     - breaks the CI budget
+     - Not built yet (dot-inversion pair).
+     - Not run.
+   * - 22
+     - kimo_rdac's vgam port removes a string node name that benches read.
+     - breaks rows
+     - Not built yet (dot-inversion pair and drawn DAC).
+     - Not run.
