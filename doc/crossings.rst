@@ -217,17 +217,17 @@ Results
 -------
 
 Every figure below comes from one run of ``make crossings`` (the script and
-configuration as committed, ``tools/crossings.py -j 6``) on the design of
-commit 653052f60d0d (the revised summing stage, with MP10 and MPB8 in wells of
-their own, as signed off in that commit's clean-clone CI run), after that CI
-run had ended and beside ``make datasheet-plots``. The summing block deck was
-run again alone with ``--bench summing_check`` once the script ran it on the
-schematic, since it reads device operating points by instance path, which
-the extracted buffer does not keep. The buffer core is simulated from its
-extracted layout (capacitance only, as in the channel's configuration) in
-every other bench; every other block is the schematic with junction areas and
-estimated wire loads. The tables are tools/crossings.py's own
-(build/crossings/crossings_tables.rst), copied here.
+configuration as committed, ``tools/crossings.py -j 7``) on commit
+4e5e3238d20f, whose circuit is that of commit 653052f60d0d (the revised
+summing stage, with MP10 and MPB8 in wells of their own), after its
+clean-clone CI run had ended. The summing block deck runs on the schematic,
+since it reads device operating points by instance path, which the extracted
+buffer does not keep; every other bench simulates the buffer core from its
+extracted layout (capacitance only, as in the channel's configuration), and
+every other block is the schematic with junction areas and estimated wire
+loads. The tables are tools/crossings.py's own
+(build/crossings/crossings_tables.rst), copied here; the marks of the locked
+rows are signoff's.
 
 No limit of the specification is missed at any crossing. The worst figures
 are 1.86 us of settling (tt_passives_high, against 2.5 us), 50.5 deg of phase
@@ -765,10 +765,9 @@ doc/failures.rst.
 Run time
 --------
 
-Wall time of each ``signoff sim`` call in seconds, one core each, six calls
-at a time (the stability call holds its six cases), with the summing deck's
-second run in its place. The whole run took about 25 minutes, two more cores
-making the datasheet plots beside it.
+Wall time of each ``signoff sim`` call in seconds, one core each, seven calls
+at a time (the stability call holds its six cases). The whole run took about
+20 minutes with nothing else running.
 
 
 .. list-table::
@@ -785,121 +784,121 @@ making the datasheet plots beside it.
      - share_check
      - summing_check
    * - ss_cold_5v5
-     - 188
-     - 96
-     - 155
-     - 6
-     - 24
-     - 3
+     - 193
+     - 119
+     - 185
+     - 8
+     - 23
+     - 4
      - 2
      - 1
-     - 1
+     - 2
    * - ff_hot_4v5
-     - 156
-     - 102
-     - 133
-     - 9
-     - 26
-     - 3
+     - 169
+     - 125
+     - 174
+     - 12
+     - 21
+     - 4
      - 2
      - 1
      - 2
    * - sf_cold
-     - 183
-     - 93
-     - 120
-     - 7
-     - 23
-     - 3
+     - 189
+     - 108
+     - 148
+     - 9
+     - 25
+     - 4
      - 2
      - 1
      - 2
    * - sf_hot
-     - 163
-     - 105
-     - 154
-     - 10
-     - 23
-     - 3
+     - 176
+     - 106
+     - 178
+     - 12
+     - 21
+     - 4
      - 2
      - 1
      - 2
    * - fs_cold
-     - 183
-     - 106
-     - 152
-     - 6
+     - 192
+     - 114
+     - 194
+     - 7
      - 24
-     - 3
+     - 4
      - 2
      - 1
-     - 2
+     - 1
    * - fs_hot
-     - 166
-     - 99
-     - 149
-     - 14
+     - 172
+     - 95
+     - 188
+     - 18
      - 26
      - 3
      - 1
      - 1
      - 2
    * - tt_passives_high
-     - 163
-     - 106
-     - 153
-     - 7
-     - 26
+     - 183
+     - 117
+     - 186
+     - 9
+     - 23
      - 3
      - 2
      - 1
      - 1
    * - tt_passives_low
-     - 162
-     - 107
-     - 136
-     - 6
-     - 23
+     - 180
+     - 108
+     - 170
+     - 8
+     - 24
      - 3
      - 2
      - 1
      - 2
    * - sf_cold_4v5
-     - 177
-     - 99
-     - 142
-     - 7
-     - 24
+     - 189
+     - 107
+     - 172
+     - 9
+     - 25
      - 3
      - 2
      - 1
      - 2
    * - sf_hot_4v5
-     - 150
-     - 96
-     - 138
-     - 12
-     - 23
+     - 171
+     - 106
+     - 175
+     - 15
+     - 27
      - 3
      - 2
      - 1
      - 2
    * - fs_cold_4v5
-     - 170
-     - 106
-     - 148
-     - 14
-     - 24
+     - 188
+     - 128
+     - 185
+     - 17
+     - 28
      - 3
      - 2
      - 1
      - 2
    * - fs_hot_4v5
-     - 156
-     - 93
-     - 146
-     - 13
-     - 24
+     - 173
+     - 108
+     - 160
+     - 14
+     - 33
      - 3
      - 2
      - 1
@@ -908,18 +907,18 @@ making the datasheet plots beside it.
      -
      -
      -
-     - 7
-     - 19
+     - 9
+     - 30
      - 3
      - 2
      - 1
-     - 2
+     - 1
    * - sf_hot_5v5
      -
      -
      -
-     - 10
-     - 21
+     - 11
+     - 31
      - 3
      - 2
      - 1
@@ -928,9 +927,9 @@ making the datasheet plots beside it.
      -
      -
      -
-     - 7
-     - 22
-     - 3
+     - 8
+     - 29
+     - 4
      - 2
      - 1
      - 1
@@ -938,9 +937,9 @@ making the datasheet plots beside it.
      -
      -
      -
-     - 14
-     - 20
-     - 3
+     - 13
+     - 30
+     - 4
      - 2
      - 1
      - 2
@@ -949,7 +948,7 @@ making the datasheet plots beside it.
      -
      -
      - 7
-     - 22
+     - 28
      - 3
      - 2
      - 1
@@ -959,7 +958,7 @@ making the datasheet plots beside it.
      -
      -
      - 7
-     - 18
+     - 26
      - 4
      - 2
      - 1
