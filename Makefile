@@ -74,7 +74,7 @@ readme:
 # block check decks at the specification's corners, into build/blocks
 BLOCKS_CONFIG = signoff/kimo_blocks.toml
 blocks:
-	$(SIGNOFF) sim $(BLOCKS_CONFIG) level_shifter_check vdd_sense_check rdac_check share_check summing_check boost_check --out build/blocks -j 2
+	$(SIGNOFF) sim $(BLOCKS_CONFIG) level_shifter_check vdd_sense_check rdac_check share_check summing_check boost_check gm_check --out build/blocks -j 2
 
 # each block's shortest bench at the crossings, two runs at a time (outside CI)
 .PHONY: crossings

@@ -19,12 +19,12 @@ LIMITS = "signoff/kimo.limits.toml"
 OUT = "build/crossings"
 
 CHANNEL_BENCHES = ["line", "startup", "settle", "stability"]
-BLOCK_BENCHES = ["rdac_check", "vdd_sense_check", "level_shifter_check", "share_check", "summing_check"]
+BLOCK_BENCHES = ["rdac_check", "vdd_sense_check", "level_shifter_check", "share_check", "summing_check", "gm_check"]
 EVERY_BENCH = CHANNEL_BENCHES + BLOCK_BENCHES
 HIGH_SUPPLY_BENCHES = ["stability"] + BLOCK_BENCHES
 # decks that read device operating points by instance path, which only the
 # schematic keeps; they run with every cell as its schematic
-SCHEMATIC_BENCHES = ["summing_check"]
+SCHEMATIC_BENCHES = ["summing_check", "gm_check"]
 
 # benches run at each corner of the crossings configuration
 CASES = {
@@ -46,6 +46,14 @@ CASES = {
     "fs_hot_5v5": HIGH_SUPPLY_BENCHES,
     "tt_passives_high_5v5": HIGH_SUPPLY_BENCHES,
     "tt_passives_low_5v5": HIGH_SUPPLY_BENCHES,
+    "ss_passives_low_cold_4v5": EVERY_BENCH,
+    "ss_passives_low_hot_4v5": EVERY_BENCH,
+    "ss_passives_low_cold_5v5": HIGH_SUPPLY_BENCHES,
+    "ss_passives_low_hot_5v5": HIGH_SUPPLY_BENCHES,
+    "ff_passives_high_cold_4v5": EVERY_BENCH,
+    "ff_passives_high_hot_4v5": EVERY_BENCH,
+    "ff_passives_high_cold_5v5": HIGH_SUPPLY_BENCHES,
+    "ff_passives_high_hot_5v5": HIGH_SUPPLY_BENCHES,
 }
 
 # figures each bench must print, once a run
@@ -65,6 +73,7 @@ FIGURES = {
     "share_check": ["ron_low_ohm", "ron_mid_ohm", "ron_high_ohm", "leak_worst_na"],
     "summing_check": ["margin_worst_mv", "follower_error_mv_code0", "follower_error_mv_code128",
                       "follower_error_mv_code255"],
+    "gm_check": ["gm_code0_us", "gm_code128_us", "gm_code255_us", "gm_least_us", "gm_most_us", "gm_peak_ratio"],
 }
 
 # The plan's targets where the specification sets no limit: (bound kind, bound, label).
@@ -359,6 +368,7 @@ BLOCK_COLUMNS = [
     ("Share Ron mid (Ohm)", "share_check", ["ron_mid_ohm"]),
     ("Share leakage (nA)", "share_check", ["leak_worst_na"]),
     ("Summing margin (mV)", "summing_check", ["margin_worst_mv"]),
+    ("Input gm peak / rails", "gm_check", ["gm_peak_ratio"]),
 ]
 
 
