@@ -19,19 +19,18 @@ XMPTS csp iso pt vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.1
 * input gm equaliser
 * With both pairs on, the loop's unity-gain frequency would double at
 * mid-scale and meet the drivers' pole against the line. While the pmos pair
-* conducts, MNDV feeds MPDS's 1 uA into the nmos tail in place of that pair's
-* current; while the nmos pair conducts, MPDV passes 1 uA of the pmos tail to
-* MNDS. The summed gm then peaks at 1.3 to 1.6 times the lesser of its rail
-* values (benches/blocks/gm_check.sp). The diverters' gates sit a Vgs from the
-* rails, as each pair's turn-on does, so the hand-over follows the corners.
-* Each boost takes its diversion away through MNDB or MPDB, so that an edge
-* keeps both pairs' steering.
-XMPDS dn vbp vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 1 uA, the vbp unit, the diversion's limit
-XMNDV dn vbp csn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ off a Vgs above vbp, as the pmos pair fades
-XMNDB dn nc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ a tenth of MNCD, 1.5 uA at the falling boost's limit
-XMPDV dp vbn csp vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ off a Vsg below vbn, as the nmos pair fades
-XMNDS dp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1 uA, the vbn unit, the diversion's limit
-XMPDB dp pc vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ a tenth of MPCD, 1.5 uA at the rising boost's limit
+* conducts, MNDV feeds MPDS's 1.5 uA into the nmos tail in place of the nmos
+* pair's current, so that pair takes over only where the pmos pair fades. The
+* summed gm then peaks at about 1.3 times the lesser of its rail values
+* (benches/blocks/gm_check.sp). MNDV's gate sits a Vgs below VDD2, as the pmos
+* pair's turn-off does, so the hand-over follows the corners. The pmos tail is
+* left whole: a diverter there would move the bottom fold's current into the
+* floating class-AB branch and lower the drivers' rest current. The falling
+* boost takes the diversion away through MNDB, so that a falling edge keeps
+* the nmos pair's steering.
+XMPDS dn vbp vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 1.5 uA, the diversion's limit
+XMNDV dn vbp csn vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ wide, so it lets go only as the pmos pair fades
+XMNDB dn nc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ a seventh of MNCD, 2 uA at the falling boost's limit
 
 * top summing mirror
 XMP5 f1 x1 vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=14 l=8 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ W/L 1.75 for 170 mV over Vdsat at ss_cold, 112 um2 for offset

@@ -438,8 +438,8 @@ Fifth review: isolation, the boosts and the tools
 -------------------------------------------------
 
 Scratch decks with meters in the buffer's branches found cases 1 to 5; cases
-6 to 9 are in the tools. Rows that say not built yet stand open; the
-figures of the others name their runs.
+6 to 9 are in the tools, and row 23 came from a later stability run. Rows
+that say not built yet stand open; the figures of the others name their runs.
 
 .. list-table::
    :header-rows: 1
@@ -554,3 +554,8 @@ Review of the plan: isolation, the pair and the drawn DAC
      - breaks rows
      - Not built yet (dot-inversion pair and drawn DAC).
      - Not run.
+   * - 23
+     - Slow transistors, low passives, DAC at inp: 42.3 deg.
+     - breaks a row
+     - Input gm equaliser (MNDV, MPDV); stability bench fed from the DAC.
+     - make crossings, commit 2a620658b5b9, extracted: 52.1 deg worst.

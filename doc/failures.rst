@@ -493,3 +493,64 @@ recorded, all at ff_hot:
 The windows, strobes and force steps keep their 10 MHz clock, because the
 strobe guards of four clocks are part of what the bench tests. The time
 stands in signoff/pending.
+
+
+Phase margin with the DAC at the input
+--------------------------------------
+
+With slow transistors against low resistors and capacitors, the buffer had
+42.3 degrees of phase margin at code 128 with the line (ss, VDD2 4.5 V, 85 C;
+43.8 to 45.4 degrees at the other three such crossings; stability bench with
+the DAC at the tap, buffer extracted, scratch runs of commit aa6cbb1). The
+stability bench had driven inp from an ideal source, so the project read
+52.4 degrees at ff_hot and the crossings run, which put the passives' corners
+against typical transistors only, never met the case.
+
+Two causes add up. In kimo_channel inp is the DAC tap, about 40 kOhm of
+string and tree at mid-scale, and the input pairs' gate capacitance couples
+the tails' swing back into it: 4 to 5 degrees at every corner. And at
+mid-scale both pairs conduct, so the pairs' summed gm is 2.2 to 2.4 times
+its value at the rails (benches/blocks/gm_check.sp), the loop's unity-gain
+frequency rises to about 1.9 MHz, against 1.0 to 1.2 MHz at codes 0 and 255,
+and meets the drivers' pole against the line; low MIM capacitance shrinks the
+Miller capacitors while slow transistors keep that pole low.
+
+The stability bench now drives the buffer as kimo_channel does, with the DAC
+at the code, and breaks the loop at inn by voltage and current injection. The
+crossings run holds the phase-margin row at ss with low passives and ff with
+high ones, at both temperatures and both VDD2 ends. Schematic sensitivities
+at the worst crossing (scratch runs): 10 % more top Miller capacitance, twice
+the bottom one, 20 % more driver current or 20 % less tail current each buy
+about 3 degrees, but the first two slow the settle bench at ss_hot by 8 and
+28 %, the third takes the quiescent current to 30.3 uA at tt (extracted), and
+the fourth slows settling by 10 %.
+
+The fix keeps the pairs' summed gm near its rail value. Three cuts were run:
+
+1. Two diverters, each limited to 1 uA and gated a Vgs from a rail (MNDV
+   from vbp feeding the NMOS tail, MPDV from vbn passing PMOS tail current to
+   a sink): the summed gm peaked at 1.3 to 1.6 times its rail value, the
+   worst phase margin was 52.1 degrees over the corners and the new
+   crossings, but the falling edge lost 12 % of its slew at ss_hot (4.24
+   against 4.83 V/us, settle bench, extracted), because through a fall the
+   NMOS diverter replaced the NMOS pair's steering current, which moves the
+   top driver gate. Removing its source in a scratch copy of the extracted
+   netlist gave 4.82 V/us back.
+2. The same with MNDB and MPDB, tenth copies of the boost mirrors, taking
+   each diversion away while its boost runs: falling slew 5.04 V/us, settle
+   1.86 us at ss_hot, 52.1 degrees worst (make crossings on commit
+   2a620658b5b9). But the PMOS diverter took current from the bottom fold,
+   so the floating class-AB branch carried 1.6 uA at mid-scale instead of 1
+   uA, and the drivers' rest current there fell from 13.6 to 9.4 uA at tt.
+   The boosts' onsets stayed at 78 and 59 uA, so in rest currents they moved
+   from 5.8 and 4.3 to 8.4 and 6.3 (boost block deck, schematic), worsening
+   the boost_onset figure of signoff/pending by over a tenth. Dropped. The
+   first drawing also ran the diverters' bridges beside vbn and inp (6.4 fF
+   from a drain net to vbn, 3 fF to inp); they were moved apart.
+3. The NMOS diverter alone, limited to 1.5 uA of the NMOS pair's 2 uA, with
+   MNDB taking it away through a falling edge. The PMOS tail stays whole, so
+   the bottom fold and the drivers' rest current are as before (13.6 uA at
+   tt, boost onsets 5.8 and 4.3 rest currents). MNDV at W = 4 um lets go only
+   as the PMOS pair fades; at W = 1 um the NMOS pair came back while the PMOS
+   pair still conducted, and code 192 kept only 47.8 degrees on the
+   schematic at ss_passives_low_hot_4v5 (54.4 degrees at W = 4 um). Kept.
