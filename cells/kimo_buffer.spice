@@ -21,7 +21,7 @@ XMPTS csp iso pt vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.1
 * mid-scale and meet the drivers' pole against the line. While the pmos pair
 * conducts, MNDV feeds MPDS's 1.5 uA into the nmos tail in place of the nmos
 * pair's current, so that pair takes over only where the pmos pair fades. The
-* summed gm then peaks at about 1.3 times the lesser of its rail values
+* summed gm then peaks at 1.5 to 1.7 times the lesser of its rail values
 * (benches/blocks/gm_check.sp). MNDV's gate sits a Vgs below VDD2, as the pmos
 * pair's turn-off does, so the hand-over follows the corners. The pmos tail is
 * left whole: a diverter there would move the bottom fold's current into the

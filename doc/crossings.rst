@@ -278,8 +278,8 @@ Results
 
 Every figure below comes from one run of ``make crossings`` (the script and
 configuration as committed, ``tools/crossings.py -j 8``, nothing else
-running) on a clean clone of commit 2a620658b5b9, the buffer with its input
-gm equaliser. The summing and gm block decks run on the schematic, since they
+running) on a clean clone of commit 76c1a950fcbf, the buffer with its input
+gm equaliser on the NMOS tail. The summing and gm block decks run on the schematic, since they
 read device operating points by instance path, which the extracted buffer
 does not keep; every other bench simulates the buffer core from its
 extracted layout (capacitance only, as in the channel's configuration), and
@@ -289,14 +289,18 @@ loads. The tables are tools/crossings.py's own
 rows are signoff's.
 
 No limit of the specification is missed at any crossing. The worst figures
-are 1.93 us of settling (ff_passives_high_hot_4v5, against 2.5 us), 52.1 deg
-of phase margin (ss_passives_low_cold_4v5, code 128 with the line, against
-45 deg), 3.03 us of start-up (tt_passives_high, against 10 us), no unsafe
-time at power-up anywhere, a line error of 0.020 LSB (fs_hot_4v5, against
-1 LSB) and at most 0.14 us of release to drive (fs_hot_4v5, against the
-plan's 0.2 us). The static end error of the line bench is at most 0.24 mV at
-codes 0 and 255 over every crossing. The input pairs' summed gm peaks at 1.29
-to 1.57 times the lesser of its values at codes 0 and 255.
+are 1.91 us of settling (ff_passives_high_hot_4v5, against 2.5 us), 51.4 deg
+of phase margin (ss_passives_low_hot_4v5, code 128 with the line, against
+45 deg), 2.79 us of start-up (tt_passives_high, against 10 us), no unsafe
+time at power-up anywhere, a line error of 0.016 LSB (sf_hot_4v5, against
+1 LSB) and at most 0.13 us of release to drive (fs_hot_4v5, against the
+plan's 0.2 us). The static end error of the line bench is at most 0.22 mV at
+codes 0 and 255 over every crossing. The input pairs' summed gm peaks at 1.48
+to 1.78 times the lesser of its values at codes 0 and 255. The phase margin
+between the row's codes, where the pairs hand over, is not in this run: a
+scratch sweep gave 44.6 deg at code 192 with the line at
+ss_passives_low_cold_4v5, listed in signoff/pending as
+phase_margin_handover.
 
 Channel benches
 
@@ -313,118 +317,118 @@ Channel benches
      - Line error (LSB)
      - Release to drive (us)
    * - ss_cold_5v5
-     - 1.75 met
-     - 0.698 / 1.71 over target
-     - 0.0585 / 1.02 over target
-     - 61.3 (code 255, lumped 0) met
-     - 2.18 met
+     - 1.72 met
+     - 0.724 / 1.61 over target
+     - 0.0423 / 0.982 within target
+     - 60.9 (code 255, lumped 0) met
+     - 2.56 met
      - 0 met
-     - 0.00312 met
-     - 0.00605 within target
+     - 0.0034 met
+     - 0.00604 within target
    * - ff_hot_4v5
      - 1.56 met
-     - 1.97 / 1.63 over target
-     - 0.793 / 0.964 within target
-     - 58 (code 128, lumped 0) met
-     - 1.78 met
+     - 2.16 / 1.62 over target
+     - 0.968 / 0.964 within target
+     - 57.7 (code 255, lumped 0) met
+     - 1.9 met
      - 0 met
-     - 0.0139 met
-     - 0.00584 within target
+     - 0.0116 met
+     - 0.00583 within target
    * - sf_cold
-     - 1.67 met
-     - 1.42 / 1.75 over target
-     - 0.0712 / 0.871 within target
-     - 60.6 (code 255, lumped 0) met
-     - 1.83 met
+     - 1.65 met
+     - 1.61 / 1.68 over target
+     - 0.225 / 0.851 within target
+     - 60.2 (code 255, lumped 0) met
+     - 2.11 met
      - 0 met
-     - 0.00305 met
+     - 0.00148 met
      - 0.00513 within target
    * - sf_hot
-     - 1.76 met
-     - 1.07 / 1.02 over target
-     - 0.315 / 0.484 within target
-     - 61.4 (code 128, lumped 0) met
-     - 1.97 met
+     - 1.74 met
+     - 1.2 / 1.01 over target
+     - 0.371 / 0.481 within target
+     - 61.1 (code 255, lumped 0) met
+     - 2.18 met
      - 0 met
-     - 0.017 met
-     - 0.0064 within target
+     - 0.015 met
+     - 0.00639 within target
    * - fs_cold
-     - 1.56 met
-     - 1.16 / 2.09 over target
-     - 0.0603 / 1.29 over target
-     - 57.4 (code 255, lumped 0) met
-     - 1.88 met
+     - 1.55 met
+     - 1.25 / 1.99 over target
+     - 0.0436 / 1.23 over target
+     - 57 (code 255, lumped 0) met
+     - 2.14 met
      - 0 met
-     - 0.00231 met
-     - 0.00517 within target
+     - 0.000665 met
+     - 0.00516 within target
    * - fs_hot
-     - 1.77 met
-     - 1.03 / 1.61 over target
-     - 0.372 / 1.1 over target
+     - 1.73 met
+     - 1.13 / 1.56 over target
+     - 0.391 / 1.08 over target
      - 57.5 (code 128, lumped 0) met
-     - 2.03 met
+     - 2.3 met
      - 0 met
-     - 0.0119 met
-     - 0.143 within target
+     - 0.00882 met
+     - 0.129 within target
    * - tt_passives_high
-     - 1.9 met
-     - 0.753 / 1.46 over target
-     - 0.162 / 0.893 within target
-     - 63.3 (code 255, lumped 0) met
-     - 3.03 met
+     - 1.86 met
+     - 0.819 / 1.55 over target
+     - 0.152 / 0.941 within target
+     - 63 (code 255, lumped 0) met
+     - 2.79 met
      - 0 met
-     - 0.0104 met
-     - 0.00607 within target
+     - 0.0059 met
+     - 0.00606 within target
    * - tt_passives_low
-     - 1.5 met
-     - 1.56 / 1.85 over target
-     - 0.366 / 1.1 over target
-     - 55.5 (code 128, lumped 0) met
-     - 1.71 met
+     - 1.49 met
+     - 1.7 / 1.79 over target
+     - 0.466 / 1.08 over target
+     - 54.9 (code 128, lumped 0) met
+     - 1.8 met
      - 0 met
-     - 0.00715 met
+     - 0.00485 met
      - 0.00547 within target
    * - sf_cold_4v5
      - 1.6 met
-     - 1.59 / 1.96 over target
-     - 0.103 / 0.981 within target
-     - 60.2 (code 255, lumped 0) met
-     - 1.84 met
+     - 1.77 / 1.97 over target
+     - 0.253 / 0.987 within target
+     - 59.8 (code 255, lumped 0) met
+     - 2.1 met
      - 0 met
-     - 0.00498 met
-     - 0.00572 within target
+     - 0.00311 met
+     - 0.0057 within target
    * - sf_hot_4v5
-     - 1.71 met
-     - 1.2 / 1.13 over target
-     - 0.375 / 0.516 within target
-     - 61 (code 255, lumped 0) met
-     - 1.93 met
+     - 1.69 met
+     - 1.33 / 1.15 over target
+     - 0.427 / 0.537 within target
+     - 60.6 (code 255, lumped 0) met
+     - 2.14 met
      - 0 met
-     - 0.0179 met
-     - 0.103 within target
+     - 0.0159 met
+     - 0.0936 within target
    * - fs_cold_4v5
-     - 1.51 met
-     - 1.29 / 2.36 over target
-     - 0.0978 / 1.46 over target
-     - 56.9 (code 255, lumped 0) met
-     - 1.86 met
+     - 1.5 met
+     - 1.38 / 2.3 over target
+     - 0.0737 / 1.42 over target
+     - 56.4 (code 255, lumped 0) met
+     - 2.12 met
      - 0 met
-     - 0.00398 met
+     - 0.00274 met
      - 0.00575 within target
    * - fs_hot_4v5
-     - 1.73 met
-     - 1.16 / 1.83 over target
-     - 0.444 / 1.23 over target
-     - 57.1 (code 128, lumped 0) met
-     - 1.99 met
+     - 1.7 met
+     - 1.25 / 1.7 over target
+     - 0.461 / 1.15 over target
+     - 56.9 (code 255, lumped 0) met
+     - 2.24 met
      - 0 met
-     - 0.0203 met
-     - 0.144 within target
+     - 0.0106 met
+     - 0.13 within target
    * - sf_cold_5v5
      -
      -
      -
-     - 61.2 (code 255, lumped 0) met
+     - 60.7 (code 255, lumped 0) met
      -
      -
      -
@@ -433,7 +437,7 @@ Channel benches
      -
      -
      -
-     - 61.6 (code 128, lumped 0) met
+     - 61.5 (code 128, lumped 0) met
      -
      -
      -
@@ -442,7 +446,7 @@ Channel benches
      -
      -
      -
-     - 57.8 (code 128, lumped 0) met
+     - 57.5 (code 128, lumped 0) met
      -
      -
      -
@@ -451,7 +455,7 @@ Channel benches
      -
      -
      -
-     - 57.8 (code 128, lumped 0) met
+     - 57.7 (code 128, lumped 0) met
      -
      -
      -
@@ -460,7 +464,7 @@ Channel benches
      -
      -
      -
-     - 63.7 (code 128, lumped 0) met
+     - 63.5 (code 255, lumped 0) met
      -
      -
      -
@@ -469,34 +473,34 @@ Channel benches
      -
      -
      -
-     - 55.8 (code 128, lumped 0) met
+     - 55.2 (code 128, lumped 0) met
      -
      -
      -
      -
    * - ss_passives_low_cold_4v5
-     - 1.33 met
-     - 1.59 / 2.49 over target
-     - 0.114 / 1.35 over target
-     - 52.1 (code 128, lumped 0) met
-     - 1.6 met
+     - 1.31 met
+     - 1.68 / 2.44 over target
+     - 0.15 / 1.34 over target
+     - 51.4 (code 128, lumped 0) met
+     - 1.53 met
      - 0 met
-     - 0.00417 met
-     - 0.00607 within target
+     - 0.00274 met
+     - 0.00606 within target
    * - ss_passives_low_hot_4v5
-     - 1.57 met
-     - 1.5 / 1.98 over target
-     - 0.622 / 1.34 over target
-     - 52.5 (code 128, lumped 0) met
-     - 1.74 met
+     - 1.54 met
+     - 1.6 / 1.96 over target
+     - 0.662 / 1.33 over target
+     - 51.4 (code 128, lumped 0) met
+     - 1.8 met
      - 0 met
-     - 0.0125 met
-     - 0.00754 within target
+     - 0.0101 met
+     - 0.00751 within target
    * - ss_passives_low_cold_5v5
      -
      -
      -
-     - 53.7 (code 128, lumped 0) met
+     - 52.8 (code 128, lumped 0) met
      -
      -
      -
@@ -505,34 +509,34 @@ Channel benches
      -
      -
      -
-     - 54.1 (code 128, lumped 0) met
+     - 53 (code 128, lumped 0) met
      -
      -
      -
      -
    * - ff_passives_high_cold_4v5
-     - 1.88 met
-     - 1.2 / 1.93 over target
-     - 0.0932 / 1.13 over target
-     - 64.6 (code 255, lumped 0) met
-     - 2.92 met
+     - 1.86 met
+     - 1.38 / 1.94 over target
+     - 0.1 / 1.18 over target
+     - 64.3 (code 255, lumped 0) met
+     - 2.64 met
      - 0 met
-     - 0.00473 met
-     - 0.00511 within target
+     - 0.00292 met
+     - 0.0051 within target
    * - ff_passives_high_hot_4v5
-     - 1.93 met
-     - 0.798 / 1.23 over target
-     - 0.292 / 0.661 within target
-     - 65.5 (code 255, lumped 0) met
-     - 2.93 met
+     - 1.91 met
+     - 0.91 / 1.15 over target
+     - 0.291 / 0.625 within target
+     - 65.2 (code 255, lumped 0) met
+     - 2.72 met
      - 0 met
-     - 0.0181 met
-     - 0.00651 within target
+     - 0.0157 met
+     - 0.00647 within target
    * - ff_passives_high_cold_5v5
      -
      -
      -
-     - 65.3 (code 255, lumped 0) met
+     - 64.9 (code 255, lumped 0) met
      -
      -
      -
@@ -541,7 +545,7 @@ Channel benches
      -
      -
      -
-     - 66.3 (code 128, lumped 0) met
+     - 66 (code 255, lumped 0) met
      -
      -
      -
@@ -560,187 +564,187 @@ Phase margin of every case (deg)
      - code 255, lumped 0
      - code 255, lumped 1
    * - ss_cold_5v5
-     - 78.4
-     - 84.2
-     - 61.4
-     - 71.6
-     - 61.3
-     - 73.4
+     - 78.3
+     - 84.1
+     - 61.0
+     - 71.5
+     - 60.9
+     - 73.1
    * - ff_hot_4v5
      - 73.7
      - 82.1
-     - 58.0
-     - 70.1
-     - 58.1
-     - 72.4
+     - 57.8
+     - 70.7
+     - 57.7
+     - 72.0
    * - sf_cold
-     - 77.7
-     - 83.5
-     - 61.2
-     - 70.8
-     - 60.6
-     - 72.4
+     - 77.6
+     - 83.4
+     - 61.3
+     - 71.2
+     - 60.2
+     - 72.2
    * - sf_hot
      - 76.7
      - 83.7
-     - 61.4
-     - 72.3
-     - 61.5
-     - 74.3
+     - 61.3
+     - 72.8
+     - 61.1
+     - 74.1
    * - fs_cold
-     - 75.1
-     - 82.5
-     - 57.5
-     - 69.2
-     - 57.4
-     - 71.1
+     - 74.9
+     - 82.4
+     - 57.3
+     - 69.1
+     - 57.0
+     - 70.9
    * - fs_hot
-     - 74.3
-     - 83.0
+     - 74.2
+     - 82.9
      - 57.5
-     - 70.8
-     - 57.9
-     - 73.0
+     - 71.1
+     - 57.5
+     - 72.7
    * - tt_passives_high
-     - 79.1
+     - 79.0
      - 84.8
-     - 63.5
-     - 73.2
-     - 63.3
-     - 75.1
+     - 63.7
+     - 73.7
+     - 63.0
+     - 74.9
    * - tt_passives_low
-     - 72.6
-     - 81.3
-     - 55.5
+     - 72.5
+     - 81.2
+     - 54.9
      - 68.2
-     - 56.0
-     - 70.6
+     - 55.5
+     - 70.2
    * - sf_cold_4v5
-     - 77.3
-     - 83.4
-     - 60.9
-     - 70.7
-     - 60.2
-     - 72.4
+     - 77.2
+     - 83.3
+     - 61.0
+     - 71.2
+     - 59.8
+     - 72.1
    * - sf_hot_4v5
      - 76.3
      - 83.6
      - 61.0
-     - 72.1
-     - 61.0
-     - 74.2
+     - 72.7
+     - 60.6
+     - 73.9
    * - fs_cold_4v5
-     - 74.6
-     - 82.4
-     - 57.1
-     - 69.1
+     - 74.5
+     - 82.3
      - 56.9
-     - 71.0
+     - 69.0
+     - 56.4
+     - 70.7
    * - fs_hot_4v5
-     - 73.8
+     - 73.7
      - 82.8
      - 57.1
-     - 70.6
-     - 57.3
-     - 72.8
-   * - sf_cold_5v5
-     - 78.0
-     - 83.6
-     - 61.5
      - 70.9
-     - 61.2
-     - 72.5
+     - 56.9
+     - 72.4
+   * - sf_cold_5v5
+     - 77.9
+     - 83.5
+     - 61.4
+     - 71.2
+     - 60.7
+     - 72.3
    * - sf_hot_5v5
      - 77.1
      - 83.8
-     - 61.6
-     - 72.4
-     - 62.1
-     - 74.6
+     - 61.5
+     - 72.9
+     - 61.7
+     - 74.3
    * - fs_cold_5v5
-     - 75.5
-     - 82.6
-     - 57.8
-     - 69.4
-     - 58.2
-     - 71.4
+     - 75.4
+     - 82.5
+     - 57.5
+     - 69.2
+     - 57.7
+     - 71.1
    * - fs_hot_5v5
      - 74.7
      - 83.1
-     - 57.8
-     - 70.9
-     - 58.8
-     - 73.3
-   * - tt_passives_high_5v5
-     - 79.4
-     - 84.9
-     - 63.7
-     - 73.3
-     - 63.9
-     - 75.3
-   * - tt_passives_low_5v5
-     - 73.1
-     - 81.4
-     - 55.8
-     - 68.4
-     - 56.7
-     - 70.8
-   * - ss_passives_low_cold_4v5
-     - 70.6
-     - 80.2
-     - 52.1
-     - 65.4
-     - 52.4
-     - 67.4
-   * - ss_passives_low_hot_4v5
-     - 69.7
-     - 80.5
-     - 52.5
-     - 67.4
-     - 53.5
-     - 70.2
-   * - ss_passives_low_cold_5v5
-     - 72.1
-     - 80.6
-     - 53.7
-     - 66.1
-     - 54.5
-     - 68.3
-   * - ss_passives_low_hot_5v5
-     - 71.5
-     - 81.1
-     - 54.1
-     - 68.2
-     - 55.7
+     - 57.7
      - 71.2
-   * - ff_passives_high_cold_4v5
-     - 80.6
-     - 85.3
-     - 65.5
-     - 73.4
-     - 64.6
-     - 74.9
-   * - ff_passives_high_hot_4v5
-     - 80.1
-     - 85.6
-     - 65.9
-     - 74.8
-     - 65.5
-     - 76.4
-   * - ff_passives_high_cold_5v5
-     - 81.2
-     - 85.4
-     - 65.8
-     - 73.5
-     - 65.3
+     - 58.3
+     - 73.0
+   * - tt_passives_high_5v5
+     - 79.3
+     - 84.9
+     - 63.9
+     - 73.8
+     - 63.5
      - 75.0
+   * - tt_passives_low_5v5
+     - 73.0
+     - 81.4
+     - 55.2
+     - 68.3
+     - 56.2
+     - 70.5
+   * - ss_passives_low_cold_4v5
+     - 70.4
+     - 80.1
+     - 51.4
+     - 65.0
+     - 51.9
+     - 67.1
+   * - ss_passives_low_hot_4v5
+     - 69.6
+     - 80.5
+     - 51.4
+     - 67.1
+     - 53.0
+     - 69.8
+   * - ss_passives_low_cold_5v5
+     - 72.0
+     - 80.5
+     - 52.8
+     - 65.6
+     - 53.9
+     - 67.9
+   * - ss_passives_low_hot_5v5
+     - 71.4
+     - 81.0
+     - 53.0
+     - 67.8
+     - 55.2
+     - 70.8
+   * - ff_passives_high_cold_4v5
+     - 80.5
+     - 85.2
+     - 66.2
+     - 74.3
+     - 64.3
+     - 74.7
+   * - ff_passives_high_hot_4v5
+     - 80.0
+     - 85.6
+     - 66.7
+     - 75.9
+     - 65.2
+     - 76.2
+   * - ff_passives_high_cold_5v5
+     - 81.1
+     - 85.3
+     - 66.4
+     - 74.3
+     - 64.9
+     - 74.8
    * - ff_passives_high_hot_5v5
      - 80.7
      - 85.7
-     - 66.3
-     - 74.9
-     - 66.3
-     - 76.6
+     - 67.0
+     - 76.0
+     - 66.0
+     - 76.4
 
 Block check decks
 
@@ -766,7 +770,7 @@ Block check decks
      - 356 within target
      - 0.053
      - 172 within target
-     - 1.57
+     - 1.78
    * - ff_hot_4v5
      - 0.957 / 5.51
      - 0.942 / 0.599
@@ -775,8 +779,8 @@ Block check decks
      - 30.5 within target
      - 598 within target
      - 0.27
-     - 137 within target
-     - 1.3
+     - 138 within target
+     - 1.48
    * - sf_cold
      - 0.92 / 4.66
      - 1.04 / 0.73
@@ -786,7 +790,7 @@ Block check decks
      - 375 within target
      - 0.017
      - 178 within target
-     - 1.49
+     - 1.65
    * - sf_hot
      - 1.07 / 5.99
      - 0.924 / 0.545
@@ -796,7 +800,7 @@ Block check decks
      - 549 within target
      - 0.628
      - 88.5 over target
-     - 1.33
+     - 1.52
    * - fs_cold
      - 1 / 4.79
      - 1.16 / 0.825
@@ -806,7 +810,7 @@ Block check decks
      - 389 within target
      - 0.0167
      - 168 within target
-     - 1.57
+     - 1.73
    * - fs_hot
      - 1.16 / 6.23
      - 1.05 / 0.641
@@ -815,8 +819,8 @@ Block check decks
      - 31.6 within target
      - 568 within target
      - 0.0672
-     - 100 within target
-     - 1.36
+     - 106 within target
+     - 1.57
    * - tt_passives_high
      - 1.06 / 5.73
      - 1.05 / 0.667
@@ -826,7 +830,7 @@ Block check decks
      - 468 within target
      - 0.0211
      - 192 within target
-     - 1.37
+     - 1.61
    * - tt_passives_low
      - 0.991 / 5.12
      - 1.04 / 0.704
@@ -836,7 +840,7 @@ Block check decks
      - 468 within target
      - 0.0211
      - 192 within target
-     - 1.37
+     - 1.61
    * - sf_cold_4v5
      - 1.02 / 5.22
      - 1.03 / 0.755
@@ -846,7 +850,7 @@ Block check decks
      - 443 within target
      - 0.00631
      - 177 within target
-     - 1.46
+     - 1.62
    * - sf_hot_4v5
      - 1.18 / 6.63
      - 0.917 / 0.576
@@ -856,7 +860,7 @@ Block check decks
      - 635 within target
      - 0.54
      - 89.8 over target
-     - 1.33
+     - 1.5
    * - fs_cold_4v5
      - 1.17 / 5.38
      - 1.16 / 0.856
@@ -866,7 +870,7 @@ Block check decks
      - 465 within target
      - 0.00604
      - 167 within target
-     - 1.57
+     - 1.71
    * - fs_hot_4v5
      - 1.32 / 6.92
      - 1.04 / 0.676
@@ -875,8 +879,8 @@ Block check decks
      - 36.5 within target
      - 663 within target
      - 0.0511
-     - 102 within target
-     - 1.36
+     - 105 within target
+     - 1.55
    * - sf_cold_5v5
      - 0.996 / 4.63
      - 1.03 / 0.73
@@ -886,7 +890,7 @@ Block check decks
      - 330 within target
      - 0.0657
      - 180 within target
-     - 1.51
+     - 1.67
    * - sf_hot_5v5
      - 1.14 / 5.81
      - 0.922 / 0.546
@@ -896,7 +900,7 @@ Block check decks
      - 488 within target
      - 0.762
      - 85.8 over target
-     - 1.33
+     - 1.54
    * - fs_cold_5v5
      - 1.2 / 4.85
      - 1.16 / 0.827
@@ -906,7 +910,7 @@ Block check decks
      - 340 within target
      - 0.0654
      - 170 within target
-     - 1.56
+     - 1.75
    * - fs_hot_5v5
      - 1.34 / 6.13
      - 1.05 / 0.644
@@ -915,8 +919,8 @@ Block check decks
      - 28.1 within target
      - 502 within target
      - 0.123
-     - 98.3 over target
-     - 1.35
+     - 102 within target
+     - 1.59
    * - tt_passives_high_5v5
      - 1.19 / 5.64
      - 1.05 / 0.668
@@ -926,7 +930,7 @@ Block check decks
      - 412 within target
      - 0.0701
      - 194 within target
-     - 1.39
+     - 1.63
    * - tt_passives_low_5v5
      - 1.1 / 5.05
      - 1.04 / 0.705
@@ -936,7 +940,7 @@ Block check decks
      - 412 within target
      - 0.0701
      - 194 within target
-     - 1.39
+     - 1.63
    * - ss_passives_low_cold_4v5
      - 1.13 / 5.64
      - 1.13 / 0.855
@@ -946,7 +950,7 @@ Block check decks
      - 493 within target
      - 0.00569
      - 169 within target
-     - 1.56
+     - 1.73
    * - ss_passives_low_hot_4v5
      - 1.3 / 7.21
      - 1.02 / 0.674
@@ -956,7 +960,7 @@ Block check decks
      - 704 within target
      - 0.0621
      - 166 within target
-     - 1.4
+     - 1.57
    * - ss_passives_low_cold_5v5
      - 1.12 / 5.03
      - 1.14 / 0.831
@@ -966,7 +970,7 @@ Block check decks
      - 356 within target
      - 0.053
      - 172 within target
-     - 1.57
+     - 1.78
    * - ss_passives_low_hot_5v5
      - 1.28 / 6.35
      - 1.02 / 0.645
@@ -976,7 +980,7 @@ Block check decks
      - 529 within target
      - 0.117
      - 166 within target
-     - 1.4
+     - 1.61
    * - ff_passives_high_cold_4v5
      - 0.871 / 4.7
      - 1.06 / 0.745
@@ -986,7 +990,7 @@ Block check decks
      - 417 within target
      - 0.00664
      - 159 within target
-     - 1.43
+     - 1.6
    * - ff_passives_high_hot_4v5
      - 1.01 / 6.16
      - 0.95 / 0.562
@@ -995,8 +999,8 @@ Block check decks
      - 30.5 within target
      - 598 within target
      - 0.27
-     - 137 within target
-     - 1.3
+     - 138 within target
+     - 1.48
    * - ff_passives_high_cold_5v5
      - 0.84 / 4.14
      - 1.07 / 0.729
@@ -1006,7 +1010,7 @@ Block check decks
      - 315 within target
      - 0.0826
      - 162 within target
-     - 1.48
+     - 1.65
    * - ff_passives_high_hot_5v5
      - 0.971 / 5.36
      - 0.957 / 0.547
@@ -1015,16 +1019,16 @@ Block check decks
      - 24.3 within target
      - 464 within target
      - 0.384
-     - 134 within target
-     - 1.29
+     - 143 within target
+     - 1.52
 
 Misses and observations
 -----------------------
 
-Only targets of the plan are missed, and two of them are new.
+Only targets of the plan are missed, and one of them is new.
 
 **Overshoot, every crossing.** The near end overshoots a full-scale edge by
-up to 1.97 % rising (ff_hot_4v5) and 2.49 % falling
+up to 2.16 % rising (ff_hot_4v5) and 2.44 % falling
 (ss_passives_low_cold_4v5), against the plan's 1 %. The design failure note
 on overshoot to the rail gives the cause, and the case stands in
 signoff/pending under overshoot.
@@ -1048,17 +1052,15 @@ reads 169 and 172 mV. The script holds the same target at every crossing.
 With slow nfets, fast pfets and 85 C (sf_hot at every VDD2) MN8 keeps only 86
 to 90 mV at code 255: pdn, MN8's drain, sits one slow nfet's gate drive above
 ground, lowest when hot, while the triode drop under vbnc grows with
-temperature. With fast nfets and slow pfets at 85 C and VDD2 5.5 V
-(fs_hot_5v5, new) MP8 keeps 98 mV at code 128, where the floating class-AB
-branch now carries more of the summing current. Both stand in signoff/pending
-under summing_headroom_hot; one attempt is recorded in doc/failures.rst.
+temperature. It stands in signoff/pending under summing_headroom_hot; one
+attempt is recorded in doc/failures.rst.
 
 Run time
 --------
 
 Wall time of each ``signoff sim`` call in seconds, one core each, eight calls
 at a time (the stability call holds its six cases). The whole run took about
-31 minutes with nothing else running.
+29 minutes with nothing else running.
 
 
 .. list-table::
@@ -1076,288 +1078,288 @@ at a time (the stability call holds its six cases). The whole run took about
      - summing_check
      - gm_check
    * - ss_cold_5v5
-     - 224
-     - 138
-     - 235
-     - 143
-     - 21
-     - 3
-     - 2
-     - 1
-     - 2
-     - 81
-   * - ff_hot_4v5
-     - 204
-     - 143
-     - 230
-     - 120
-     - 27
-     - 3
-     - 2
-     - 1
-     - 2
-     - 73
-   * - sf_cold
-     - 221
-     - 135
-     - 208
-     - 84
-     - 23
-     - 3
-     - 2
-     - 1
-     - 2
-     - 83
-   * - sf_hot
-     - 204
-     - 135
-     - 236
-     - 146
-     - 26
+     - 190
+     - 114
+     - 179
+     - 60
+     - 22
      - 4
      - 2
      - 1
      - 2
-     - 76
-   * - fs_cold
-     - 226
+     - 104
+   * - ff_hot_4v5
+     - 154
+     - 123
+     - 183
+     - 85
+     - 18
+     - 4
+     - 2
+     - 1
+     - 4
+     - 97
+   * - sf_cold
+     - 158
+     - 111
+     - 150
      - 145
-     - 253
-     - 98
-     - 22
+     - 24
+     - 3
+     - 2
+     - 1
+     - 2
+     - 93
+   * - sf_hot
+     - 163
+     - 121
+     - 186
+     - 110
+     - 19
+     - 5
+     - 2
+     - 1
+     - 2
+     - 60
+   * - fs_cold
+     - 181
+     - 129
+     - 185
+     - 169
+     - 28
+     - 4
+     - 2
+     - 1
+     - 2
+     - 74
+   * - fs_hot
+     - 158
+     - 129
+     - 185
+     - 142
+     - 37
+     - 4
+     - 2
+     - 2
+     - 3
+     - 56
+   * - tt_passives_high
+     - 178
+     - 106
+     - 184
+     - 72
+     - 26
+     - 5
+     - 2
+     - 1
+     - 2
+     - 88
+   * - tt_passives_low
+     - 177
+     - 109
+     - 158
+     - 70
+     - 30
      - 3
      - 2
      - 2
+     - 2
+     - 92
+   * - sf_cold_4v5
+     - 166
+     - 120
+     - 176
+     - 92
+     - 32
+     - 3
+     - 2
      - 1
-     - 89
-   * - fs_hot
-     - 208
-     - 145
-     - 247
-     - 138
+     - 2
+     - 56
+   * - sf_hot_4v5
+     - 139
+     - 116
+     - 207
+     - 142
+     - 29
+     - 4
+     - 2
+     - 1
+     - 3
+     - 94
+   * - fs_cold_4v5
+     - 175
+     - 114
+     - 206
+     - 112
+     - 30
+     - 3
+     - 2
+     - 2
+     - 2
+     - 115
+   * - fs_hot_4v5
+     - 154
+     - 101
+     - 210
+     - 122
+     - 33
+     - 4
+     - 2
+     - 1
+     - 3
+     - 63
+   * - sf_cold_5v5
+     -
+     -
+     -
+     - 74
+     - 26
+     - 4
+     - 2
+     - 1
+     - 1
+     - 56
+   * - sf_hot_5v5
+     -
+     -
+     -
+     - 49
+     - 29
+     - 3
+     - 2
+     - 1
+     - 2
+     - 46
+   * - fs_cold_5v5
+     -
+     -
+     -
+     - 69
      - 28
      - 3
      - 2
+     - 1
+     - 2
+     - 53
+   * - fs_hot_5v5
+     -
+     -
+     -
+     - 152
+     - 27
+     - 4
      - 2
      - 2
-     - 74
-   * - tt_passives_high
-     - 214
-     - 141
-     - 238
-     - 72
-     - 23
      - 3
-     - 3
-     - 2
-     - 2
-     - 86
-   * - tt_passives_low
-     - 216
-     - 145
-     - 204
-     - 74
-     - 26
-     - 3
+     - 49
+   * - tt_passives_high_5v5
+     -
+     -
+     -
+     - 76
+     - 27
+     - 4
      - 2
      - 1
      - 2
-     - 74
-   * - sf_cold_4v5
-     - 209
-     - 135
-     - 226
-     - 72
-     - 23
-     - 3
-     - 2
-     - 1
-     - 2
-     - 97
-   * - sf_hot_4v5
-     - 170
-     - 124
-     - 240
-     - 95
+     - 48
+   * - tt_passives_low_5v5
+     -
+     -
+     -
+     - 75
      - 24
      - 3
      - 2
      - 2
      - 2
-     - 70
-   * - fs_cold_4v5
-     - 197
-     - 153
-     - 254
-     - 174
-     - 25
-     - 4
-     - 2
-     - 1
-     - 2
-     - 94
-   * - fs_hot_4v5
-     - 174
-     - 143
-     - 240
-     - 156
-     - 29
-     - 4
-     - 2
-     - 1
-     - 2
-     - 81
-   * - sf_cold_5v5
-     -
-     -
-     -
-     - 63
-     - 23
-     - 3
-     - 2
-     - 2
-     - 2
-     - 79
-   * - sf_hot_5v5
-     -
-     -
-     -
-     - 153
-     - 28
-     - 3
-     - 2
-     - 2
-     - 2
-     - 71
-   * - fs_cold_5v5
-     -
-     -
-     -
-     - 104
-     - 31
-     - 4
-     - 3
-     - 1
-     - 1
-     - 80
-   * - fs_hot_5v5
-     -
-     -
-     -
-     - 126
-     - 31
-     - 3
-     - 2
-     - 2
-     - 2
-     - 70
-   * - tt_passives_high_5v5
-     -
-     -
-     -
-     - 58
-     - 29
-     - 4
-     - 2
-     - 2
-     - 1
-     - 72
-   * - tt_passives_low_5v5
-     -
-     -
-     -
-     - 66
-     - 28
-     - 4
-     - 2
-     - 1
-     - 2
-     - 71
+     - 50
    * - ss_passives_low_cold_4v5
-     - 212
-     - 154
-     - 216
-     - 153
-     - 27
+     - 178
+     - 105
+     - 206
+     - 190
+     - 26
      - 4
      - 2
-     - 1
+     - 2
      - 3
-     - 95
+     - 130
    * - ss_passives_low_hot_4v5
-     - 171
-     - 144
-     - 203
-     - 87
-     - 29
-     - 4
+     - 141
+     - 103
+     - 196
+     - 56
+     - 31
+     - 3
      - 2
      - 1
      - 2
-     - 84
+     - 87
    * - ss_passives_low_cold_5v5
      -
      -
      -
+     - 53
+     - 29
+     - 4
+     - 3
+     - 1
+     - 2
+     - 100
+   * - ss_passives_low_hot_5v5
+     -
+     -
+     -
+     - 51
+     - 30
+     - 3
+     - 2
+     - 2
+     - 2
+     - 49
+   * - ff_passives_high_cold_4v5
+     - 164
+     - 110
+     - 199
+     - 136
+     - 29
+     - 3
+     - 3
+     - 2
+     - 2
+     - 58
+   * - ff_passives_high_hot_4v5
+     - 144
      - 122
+     - 204
+     - 85
+     - 26
+     - 4
+     - 3
+     - 2
+     - 4
+     - 93
+   * - ff_passives_high_cold_5v5
+     -
+     -
+     -
+     - 60
      - 26
      - 4
      - 2
      - 1
      - 2
-     - 86
-   * - ss_passives_low_hot_5v5
-     -
-     -
-     -
-     - 63
-     - 25
-     - 3
-     - 2
-     - 1
-     - 2
-     - 66
-   * - ff_passives_high_cold_4v5
-     - 197
-     - 150
-     - 218
-     - 66
-     - 27
-     - 3
-     - 2
-     - 1
-     - 2
-     - 99
-   * - ff_passives_high_hot_4v5
-     - 182
-     - 167
-     - 213
-     - 115
-     - 28
-     - 3
-     - 2
-     - 1
-     - 2
-     - 74
-   * - ff_passives_high_cold_5v5
-     -
-     -
-     -
-     - 47
-     - 27
-     - 4
-     - 2
-     - 1
-     - 2
-     - 84
+     - 72
    * - ff_passives_high_hot_5v5
      -
      -
      -
-     - 148
-     - 30
+     - 162
+     - 25
      - 4
      - 2
-     - 1
      - 2
-     - 69
+     - 3
+     - 48

@@ -557,5 +557,5 @@ Review of the plan: isolation, the pair and the drawn DAC
    * - 23
      - Slow transistors, low passives, DAC at inp: 42.3 deg.
      - breaks a row
-     - Input gm equaliser (MNDV, MPDV); stability bench fed from the DAC.
-     - make crossings, commit 2a620658b5b9, extracted: 52.1 deg worst.
+     - NMOS-tail gm equaliser (MPDS, MNDV, MNDB); stability bench fed from the DAC.
+     - make crossings, commit 76c1a950fcbf, extracted: 51.4 deg worst.

@@ -554,3 +554,14 @@ The fix keeps the pairs' summed gm near its rail value. Three cuts were run:
    as the PMOS pair fades; at W = 1 um the NMOS pair came back while the PMOS
    pair still conducted, and code 192 kept only 47.8 degrees on the
    schematic at ss_passives_low_hot_4v5 (54.4 degrees at W = 4 um). Kept.
+
+With the third cut the least phase margin over the four corners and the
+crossings is 51.4 degrees (ss_passives_low_hot_4v5, code 128 with the line;
+make crossings on commit 76c1a950fcbf, buffer extracted). Between the row's
+codes, where the pairs hand over, code 192 keeps 44.6 degrees with the line
+at ss_passives_low_cold_4v5, as the design before the equaliser did (44.5
+degrees; scratch sweeps of the committed deck), and stands in
+signoff/pending as phase_margin_handover; the first cut's 49.3 degrees there
+shows what a PMOS diverter would buy. The settle bench reads 1.82 us at
+ss_hot (1.81 us before) and the quiescent current 26.3 uA at tt (scratch
+runs, extracted).
