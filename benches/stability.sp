@@ -53,9 +53,8 @@ Clumped out 0 {lumped * 10p + 1f}
 
 * Start from the follower's own state: the tap and the output at the code,
 * the driver gates near their rest, each shifter latch in its code's state and
-* the supply sensor's output low. From
-* zero, ngspice's gmin and source stepping find no operating point for some
-* extracted netlists.
+* the supply sensor's output low. From zero, ngspice's gmin and source
+* stepping find no operating point for some extracted netlists.
 .nodeset v(out)={0.2 + code * (vdd2 - 0.4) / 255} v(inn)={0.2 + code * (vdd2 - 0.4) / 255}
 .nodeset v(xchannel.tap)={0.2 + code * (vdd2 - 0.4) / 255} v(xchannel.vdd_low)=0
 .nodeset v(xchannel.xbuf.pup)={vdd2 - 1.05} v(xchannel.xbuf.pdn)=0.85

@@ -16,22 +16,6 @@ XMP2 g1 inn csp vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=30 l=8 nf=1 ad=8.7 as=8.7 pd
 XMPT1 pt vbp vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 2 uA, twice the vbp reference
 XMPTS csp iso pt vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ tail cut while isolated, which saves 2 uA, half MPT1's width
 
-* input gm equaliser
-* With both pairs on, the loop's unity-gain frequency would double at
-* mid-scale and meet the drivers' pole against the line. While the pmos pair
-* conducts, MNDV feeds MPDS's 1.5 uA into the nmos tail in place of the nmos
-* pair's current, so that pair takes over only where the pmos pair fades. The
-* summed gm then peaks at 1.5 to 1.7 times the lesser of its rail values
-* (benches/blocks/gm_check.sp). MNDV's gate sits a Vgs below VDD2, as the pmos
-* pair's turn-off does, so the hand-over follows the corners. The pmos tail is
-* left whole: a diverter there would move the bottom fold's current into the
-* floating class-AB branch and lower the drivers' rest current. The falling
-* boost takes the diversion away through MNDB, so that a falling edge keeps
-* the nmos pair's steering.
-XMPDS dn vbp vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 1.5 uA, the diversion's limit
-XMNDV dn vbp csn vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ wide, so it lets go only as the pmos pair fades
-XMNDB dn nc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ a seventh of MNCD, 2 uA at the falling boost's limit
-
 * top summing mirror
 XMP5 f1 x1 vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=14 l=8 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ W/L 1.75 for 170 mV over Vdsat at ss_cold, 112 um2 for offset
 XMP6 f2 x1 vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=14 l=8 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ as XMP5

@@ -66,9 +66,6 @@ DEVICES = {
     "MPF1C": ("p", 20, 0.5, 5, "f1", "x1", "m1"),
     "MGC1": ("n", 2, 1, 1, "g1", "g1", "vss"),
     "MGC2": ("n", 2, 1, 1, "g2", "g2", "vss"),
-    "MPDS": ("p", 6, 4, 1, "dn", "vbp", "vdd2"),
-    "MNDV": ("n", 4, 1, 1, "dn", "vbp", "csn"),
-    "MNDB": ("n", 0.42, 3, 1, "dn", "nc", "vss"),
 }
 
 # Miller capacitors, left to right under both columns: top plate, bottom plate, W, L (um).
@@ -97,7 +94,7 @@ PMOS_ROWS = [
     ("pair_a", "D MP1 MP1 MP2 MP2 D", ["csp", "g2", "g1"], ["inp", "inn"]),
     ("pair_b", "D MP2 MP2 MP1 MP1 D", ["g1", "g2", "csp"], ["inn", "inp"]),
     "tap",
-    ("tails", "MPTS MPT1 MPT1 | MPL MPL MPL | MPTH | MPS | MPDS", ["xr", "csp", "pt", "vdd2", "pa", "vs", "dn"], ["vbp", "iso"]),
+    ("tails", "MPTS MPT1 MPT1 | MPL MPL MPL | MPTH | MPS", ["xr", "csp", "pt", "vdd2", "pa", "vs"], ["vbp", "iso"]),
 ]
 NMOS_ROWS = [
     ("sources_a", "MN9 MN9 MN9 MN7 | MN5 MN6 | MN8 MNCS", ["x1", "y1", "g1", "vss", "g2", "pn", "pdn"], ["vabn", "vbnc", "vs", "iso_b"]),
@@ -106,11 +103,11 @@ NMOS_ROWS = [
     ("ndrive_a", "MND1 " * 12 + "| D MNC D | " + "MND1 " * 12, ["vss", "out", "pa", "yf"], ["pdn"]),
     ("ndrive_b", "MND1 " * 12 + "MNB6 MNB6 " + "MND1 " * 12 + "| MNISW", ["out", "vss", "ab2"], ["pdn", "iso"]),
     "tap",
-    ("ncopy", "MNAD" + " MNT1A" * 10 + " MNT1B" * 10 + " | MNG1 MNCD MNCD MNG2 | MNDB", ["vss", "csn", "pc", "g1", "g2", "dn"], ["na", "nc"]),
+    ("ncopy", "MNAD" + " MNT1A" * 10 + " MNT1B" * 10 + " | MNG1 MNCD MNCD MNG2", ["vss", "csn", "pc", "g1", "g2"], ["na", "nc"]),
     ("npair_a", "D MN1 MN1 MN2 MN2 D", ["csn", "f2", "f1"], ["inp", "inn"]),
     ("npair_b", "D MN2 MN2 MN1 MN1 D", ["f1", "f2", "csn"], ["inn", "inp"]),
     "tap",
-    ("ntails", "MNTS MNT1 | MNL | MNTH | MNS | MNDV", ["csn", "ct", "vss", "yf", "na", "vs", "dn"], ["vbn", "iso_b", "vbp"]),
+    ("ntails", "MNTS MNT1 | MNL | MNTH | MNS", ["csn", "ct", "vss", "yf", "na", "vs"], ["vbn", "iso_b"]),
 ]
 
 # pmos devices in wells of their own, tied to their sources, above the nmos column and
@@ -130,14 +127,12 @@ STRAPS = {
         "f2": 36.2, "g1": 27.1, "x1": 35.5, "ft": 26.4, "iso_b": 29.2, "pa": 35.5, "f1": 34.8, "nc": 25.7, "inn": 25.0,
         "na": 34.1, "pc": 24.3, "inp": 23.6, "iso": 29.9, "g2": 33.4, "out": 32.7,
         "m1": 32.0, "ab4": 28.5, "pup": 31.3, "csp": 31.3, "xr": 30.6, "vs": 27.8,
-        "dn": 19.4, "vbp": 21.5,
     },
     "n": {
         "g2": 0.2, "x1": 0.9, "iso_b": 7.9, "pa": 0.9, "nc": 5.8, "inn": 13.5, "y1": 1.6, "na": 1.6,
         "g1": 2.3, "f1": 3.0, "vabn": 3.0, "iso": 8.6, "pc": 3.7, "inp": 14.2, "f2": 4.4, "pdn": 4.4,
         "out": 5.1, "ab2": 9.3, "vbn": 5.8, "yf": 6.5, "csn": 7.2,
         "vs": 10.0, "ft": 10.7, "fb": 11.4, "vabp": 12.1, "ab4": 12.8,
-        "vbp": 14.9, "dn": 16.3,
     },
 }
 
@@ -145,7 +140,7 @@ STRAPS = {
 BRIDGES = {
     "x1": 5.17, "ft": 12.51, "vs": 13.26, "iso_b": 14.01, "iso": 14.76, "ab4": 15.51, "out": 19.67, "na": 20.98,
     "pa": 21.73, "f1": 22.48, "pc": 25.32, "nc": 26.07, "f2": 30.34, "inn": 32.04, "inp": 32.79, "g1": 33.54,
-    "g2": 34.29, "vbp": 36.54, "dn": 58.0,
+    "g2": 34.29,
 }
 
 # layers
