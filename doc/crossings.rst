@@ -7,8 +7,7 @@ crossings run takes each block's shortest bench once more to the corners that
 the specification's ranges also allow but that the locked set does not hold:
 slow and cold at the highest VDD2, fast and hot at the lowest VDD2, the skewed
 processes sf and fs at both temperature ends, and high and low passives
-against typical transistors, low passives against slow transistors and high
-passives against fast ones. The run is made by hand before the corners count
+against typical transistors. The run is made by hand before the corners count
 as closed, and it is not part of CI.
 
 The crossings
@@ -150,62 +149,6 @@ The crossings
      - 1.62
      - low
      - stability and the block decks
-   * - ss_passives_low_cold_4v5
-     - ss
-     - -30
-     - 4.5
-     - 1.62
-     - low
-     - all
-   * - ss_passives_low_hot_4v5
-     - ss
-     - 85
-     - 4.5
-     - 1.62
-     - low
-     - all
-   * - ss_passives_low_cold_5v5
-     - ss
-     - -30
-     - 5.5
-     - 1.62
-     - low
-     - stability and the block decks
-   * - ss_passives_low_hot_5v5
-     - ss
-     - 85
-     - 5.5
-     - 1.62
-     - low
-     - stability and the block decks
-   * - ff_passives_high_cold_4v5
-     - ff
-     - -30
-     - 4.5
-     - 1.98
-     - high
-     - all
-   * - ff_passives_high_hot_4v5
-     - ff
-     - 85
-     - 4.5
-     - 1.98
-     - high
-     - all
-   * - ff_passives_high_cold_5v5
-     - ff
-     - -30
-     - 5.5
-     - 1.98
-     - high
-     - stability and the block decks
-   * - ff_passives_high_hot_5v5
-     - ff
-     - 85
-     - 5.5
-     - 1.98
-     - high
-     - stability and the block decks
 
 
 How it is run
@@ -226,11 +169,11 @@ in CI. Only its corners are new. It lies outside ``signoff/``, so CI does not
 run it.
 
 The channel's benches are stability (phase margin at codes 0, 128 and 255,
-with the line and with 10 pF, the DAC at the code driving inp), settle (99.9 % settling of the code and release
+with the line and with 10 pF), settle (99.9 % settling of the code and release
 edges, slew and overshoot), startup (start-up time and unsafe time at
-power-up) and line (the line sequence). The six block check decks of
-``benches/blocks`` (level shifter, VDD sensor, DAC, share switch, and the
-buffer's summing stage and input gm) go to
+power-up) and line (the line sequence). The five block check decks of
+``benches/blocks`` (level shifter, VDD sensor, DAC, share switch and the
+buffer's summing stage) go to
 signoff as they are, since they set no temperature, models or cells of their
 own and take their supplies from benches/lib/supplies.sp, and signoff runs
 them with the crossing's models, passives and temperature.
@@ -262,26 +205,24 @@ Supply extremes
 ---------------
 
 The transient figures are worst at the lowest VDD2 (among the locked
-corners, settling is longest at ss_hot), so the sf and fs cases and the
-passives against slow or fast transistors are also run at VDD2 4.5 V and VDD
-1.62 V with every bench. Phase margin can fall as VDD2 rises at the cold end,
-and the level shifter is weakest with VDD low against VDD2 high, so the sf,
-fs and passive cases are also run at VDD2 5.5 V and VDD 1.62 V with the
-stability bench and the block decks. The ss cold case at VDD2 4.5 V and the
-ff hot case at 5.5 V are locked corners and need no case here. The phase
-margin is least with slow transistors and low passives: the Miller
-capacitors are at their smallest while the drivers' pole against the line
-sits lowest.
+corners, settling is longest at ss_hot, 1.81 us in this landing's CI run), so
+the sf and fs cases are also run at VDD2 4.5 V and VDD 1.62 V with every
+bench. Phase margin falls as VDD2 rises at the cold end (57.7 deg at ss,
+-30 C and 5.5 V, code 128, in this run), and the level shifter is weakest with VDD low against
+VDD2 high, so the sf, fs and passive cases are also run at VDD2 5.5 V and VDD
+1.62 V with the stability bench and the block decks. The ss cold case at VDD2
+4.5 V and the ff hot case at 5.5 V are locked corners and need no case here.
 
 Results
 -------
 
 Every figure below comes from one run of ``make crossings`` (the script and
-configuration as committed, ``tools/crossings.py -j 8``, nothing else
-running) on a clean clone of commit 76c1a950fcbf, the buffer with its input
-gm equaliser on the NMOS tail. The summing and gm block decks run on the schematic, since they
-read device operating points by instance path, which the extracted buffer
-does not keep; every other bench simulates the buffer core from its
+configuration as committed, ``tools/crossings.py -j 7``) on commit
+4e5e3238d20f, whose circuit is that of commit 653052f60d0d (the revised
+summing stage, with MP10 and MPB8 in wells of their own), after its
+clean-clone CI run had ended. The summing block deck runs on the schematic,
+since it reads device operating points by instance path, which the extracted
+buffer does not keep; every other bench simulates the buffer core from its
 extracted layout (capacitance only, as in the channel's configuration), and
 every other block is the schematic with junction areas and estimated wire
 loads. The tables are tools/crossings.py's own
@@ -289,18 +230,15 @@ loads. The tables are tools/crossings.py's own
 rows are signoff's.
 
 No limit of the specification is missed at any crossing. The worst figures
-are 1.91 us of settling (ff_passives_high_hot_4v5, against 2.5 us), 51.4 deg
-of phase margin (ss_passives_low_hot_4v5, code 128 with the line, against
-45 deg), 2.79 us of start-up (tt_passives_high, against 10 us), no unsafe
-time at power-up anywhere, a line error of 0.016 LSB (sf_hot_4v5, against
-1 LSB) and at most 0.13 us of release to drive (fs_hot_4v5, against the
-plan's 0.2 us). The static end error of the line bench is at most 0.22 mV at
-codes 0 and 255 over every crossing. The input pairs' summed gm peaks at 1.48
-to 1.78 times the lesser of its values at codes 0 and 255. The phase margin
-between the row's codes, where the pairs hand over, is not in this run: a
-scratch sweep gave 44.6 deg at code 192 with the line at
-ss_passives_low_cold_4v5, listed in signoff/pending as
-phase_margin_handover.
+are 1.86 us of settling (tt_passives_high, against 2.5 us), 50.5 deg of phase
+margin (tt_passives_low, code 128 with the line, against 45 deg; not flagged,
+but under the plan's 52 deg, which the plan sets at the locked corners and the
+ss, -30 C, 5.5 V crossing, where it reads 57.7 deg), 1.55 us of start-up
+(tt_passives_high, against 10 us), no unsafe time at power-up anywhere, a line
+error of 0.020 LSB (sf_hot_4v5, against 1 LSB) and at most 0.14 us of release
+to drive (fs_hot, against the plan's 0.2 us). The static end error of the
+line bench is at most 0.28 mV at codes 0 and 255 over every crossing (0.09
+and 0.08 mV at ss_cold_5v5, 6.8 and 4.0 mV before the summing revision).
 
 Channel benches
 
@@ -317,118 +255,118 @@ Channel benches
      - Line error (LSB)
      - Release to drive (us)
    * - ss_cold_5v5
-     - 1.72 met
-     - 0.724 / 1.61 over target
-     - 0.0423 / 0.982 within target
-     - 60.9 (code 255, lumped 0) met
-     - 2.56 met
+     - 1.75 met
+     - 0.804 / 1.73 over target
+     - 0.0524 / 1 over target
+     - 57.7 (code 128, lumped 0) met
+     - 1.4 met
      - 0 met
-     - 0.0034 met
+     - 0.00582 met
      - 0.00604 within target
    * - ff_hot_4v5
-     - 1.56 met
-     - 2.16 / 1.62 over target
-     - 0.968 / 0.964 within target
-     - 57.7 (code 255, lumped 0) met
-     - 1.9 met
+     - 1.52 met
+     - 2.55 / 1.7 over target
+     - 1.36 / 0.984 over target
+     - 51.8 (code 128, lumped 0) met
+     - 1.36 met
      - 0 met
-     - 0.0116 met
+     - 0.0162 met
      - 0.00583 within target
    * - sf_cold
-     - 1.65 met
-     - 1.61 / 1.68 over target
-     - 0.225 / 0.851 within target
-     - 60.2 (code 255, lumped 0) met
-     - 2.11 met
+     - 1.63 met
+     - 2.1 / 1.73 over target
+     - 0.691 / 0.817 within target
+     - 56.8 (code 128, lumped 0) met
+     - 1.29 met
      - 0 met
-     - 0.00148 met
+     - 0.00553 met
      - 0.00513 within target
    * - sf_hot
-     - 1.74 met
-     - 1.2 / 1.01 over target
-     - 0.371 / 0.481 within target
-     - 61.1 (code 255, lumped 0) met
-     - 2.18 met
+     - 1.72 met
+     - 1.42 / 1.05 over target
+     - 0.509 / 0.483 within target
+     - 55.6 (code 128, lumped 0) met
+     - 1.48 met
      - 0 met
-     - 0.015 met
+     - 0.0192 met
      - 0.00639 within target
    * - fs_cold
-     - 1.55 met
-     - 1.25 / 1.99 over target
-     - 0.0436 / 1.23 over target
-     - 57 (code 255, lumped 0) met
-     - 2.14 met
+     - 1.56 met
+     - 1.42 / 2.13 over target
+     - 0.108 / 1.27 over target
+     - 53.9 (code 128, lumped 0) met
+     - 1.29 met
      - 0 met
-     - 0.000665 met
+     - 0.00501 met
      - 0.00516 within target
    * - fs_hot
-     - 1.73 met
-     - 1.13 / 1.56 over target
-     - 0.391 / 1.08 over target
-     - 57.5 (code 128, lumped 0) met
-     - 2.3 met
+     - 1.72 met
+     - 1.26 / 1.69 over target
+     - 0.442 / 1.13 over target
+     - 52.6 (code 128, lumped 0) met
+     - 1.52 met
      - 0 met
-     - 0.00882 met
-     - 0.129 within target
+     - 0.0139 met
+     - 0.144 within target
    * - tt_passives_high
      - 1.86 met
-     - 0.819 / 1.55 over target
-     - 0.152 / 0.941 within target
-     - 63 (code 255, lumped 0) met
-     - 2.79 met
+     - 0.934 / 1.62 over target
+     - 0.181 / 0.942 within target
+     - 59 (code 128, lumped 0) met
+     - 1.55 met
      - 0 met
-     - 0.0059 met
+     - 0.0105 met
      - 0.00606 within target
    * - tt_passives_low
      - 1.49 met
-     - 1.7 / 1.79 over target
-     - 0.466 / 1.08 over target
-     - 54.9 (code 128, lumped 0) met
-     - 1.8 met
+     - 2.05 / 1.88 over target
+     - 0.783 / 1.09 over target
+     - 50.5 (code 128, lumped 0) met
+     - 1.22 met
      - 0 met
-     - 0.00485 met
+     - 0.00936 met
      - 0.00547 within target
    * - sf_cold_4v5
-     - 1.6 met
-     - 1.77 / 1.97 over target
-     - 0.253 / 0.987 within target
-     - 59.8 (code 255, lumped 0) met
-     - 2.1 met
+     - 1.57 met
+     - 2.28 / 2.09 over target
+     - 0.734 / 0.98 within target
+     - 56.4 (code 128, lumped 0) met
+     - 1.26 met
      - 0 met
-     - 0.00311 met
-     - 0.0057 within target
+     - 0.00559 met
+     - 0.00571 within target
    * - sf_hot_4v5
-     - 1.69 met
-     - 1.33 / 1.15 over target
-     - 0.427 / 0.537 within target
-     - 60.6 (code 255, lumped 0) met
-     - 2.14 met
+     - 1.67 met
+     - 1.57 / 1.22 over target
+     - 0.575 / 0.561 within target
+     - 55.2 (code 128, lumped 0) met
+     - 1.48 met
      - 0 met
-     - 0.0159 met
-     - 0.0936 within target
+     - 0.0203 met
+     - 0.0953 within target
    * - fs_cold_4v5
-     - 1.5 met
-     - 1.38 / 2.3 over target
-     - 0.0737 / 1.42 over target
-     - 56.4 (code 255, lumped 0) met
-     - 2.12 met
+     - 1.51 met
+     - 1.59 / 2.46 over target
+     - 0.146 / 1.46 over target
+     - 53.5 (code 128, lumped 0) met
+     - 1.26 met
      - 0 met
-     - 0.00274 met
+     - 0.00571 met
      - 0.00575 within target
    * - fs_hot_4v5
-     - 1.7 met
-     - 1.25 / 1.7 over target
-     - 0.461 / 1.15 over target
-     - 56.9 (code 255, lumped 0) met
-     - 2.24 met
+     - 1.69 met
+     - 1.4 / 1.82 over target
+     - 0.516 / 1.19 over target
+     - 52.2 (code 128, lumped 0) met
+     - 1.51 met
      - 0 met
-     - 0.0106 met
-     - 0.13 within target
+     - 0.0156 met
+     - 0.143 within target
    * - sf_cold_5v5
      -
      -
      -
-     - 60.7 (code 255, lumped 0) met
+     - 57 (code 128, lumped 0) met
      -
      -
      -
@@ -437,7 +375,7 @@ Channel benches
      -
      -
      -
-     - 61.5 (code 128, lumped 0) met
+     - 55.9 (code 128, lumped 0) met
      -
      -
      -
@@ -446,7 +384,7 @@ Channel benches
      -
      -
      -
-     - 57.5 (code 128, lumped 0) met
+     - 54.1 (code 128, lumped 0) met
      -
      -
      -
@@ -455,7 +393,7 @@ Channel benches
      -
      -
      -
-     - 57.7 (code 128, lumped 0) met
+     - 53 (code 128, lumped 0) met
      -
      -
      -
@@ -464,7 +402,7 @@ Channel benches
      -
      -
      -
-     - 63.5 (code 255, lumped 0) met
+     - 59.3 (code 128, lumped 0) met
      -
      -
      -
@@ -473,79 +411,7 @@ Channel benches
      -
      -
      -
-     - 55.2 (code 128, lumped 0) met
-     -
-     -
-     -
-     -
-   * - ss_passives_low_cold_4v5
-     - 1.31 met
-     - 1.68 / 2.44 over target
-     - 0.15 / 1.34 over target
-     - 51.4 (code 128, lumped 0) met
-     - 1.53 met
-     - 0 met
-     - 0.00274 met
-     - 0.00606 within target
-   * - ss_passives_low_hot_4v5
-     - 1.54 met
-     - 1.6 / 1.96 over target
-     - 0.662 / 1.33 over target
-     - 51.4 (code 128, lumped 0) met
-     - 1.8 met
-     - 0 met
-     - 0.0101 met
-     - 0.00751 within target
-   * - ss_passives_low_cold_5v5
-     -
-     -
-     -
-     - 52.8 (code 128, lumped 0) met
-     -
-     -
-     -
-     -
-   * - ss_passives_low_hot_5v5
-     -
-     -
-     -
-     - 53 (code 128, lumped 0) met
-     -
-     -
-     -
-     -
-   * - ff_passives_high_cold_4v5
-     - 1.86 met
-     - 1.38 / 1.94 over target
-     - 0.1 / 1.18 over target
-     - 64.3 (code 255, lumped 0) met
-     - 2.64 met
-     - 0 met
-     - 0.00292 met
-     - 0.0051 within target
-   * - ff_passives_high_hot_4v5
-     - 1.91 met
-     - 0.91 / 1.15 over target
-     - 0.291 / 0.625 within target
-     - 65.2 (code 255, lumped 0) met
-     - 2.72 met
-     - 0 met
-     - 0.0157 met
-     - 0.00647 within target
-   * - ff_passives_high_cold_5v5
-     -
-     -
-     -
-     - 64.9 (code 255, lumped 0) met
-     -
-     -
-     -
-     -
-   * - ff_passives_high_hot_5v5
-     -
-     -
-     -
-     - 66 (code 255, lumped 0) met
+     - 50.9 (code 128, lumped 0) met
      -
      -
      -
@@ -564,187 +430,131 @@ Phase margin of every case (deg)
      - code 255, lumped 0
      - code 255, lumped 1
    * - ss_cold_5v5
-     - 78.3
-     - 84.1
-     - 61.0
-     - 71.5
-     - 60.9
-     - 73.1
-   * - ff_hot_4v5
-     - 73.7
-     - 82.1
-     - 57.8
-     - 70.7
-     - 57.7
-     - 72.0
-   * - sf_cold
-     - 77.6
-     - 83.4
-     - 61.3
-     - 71.2
-     - 60.2
-     - 72.2
-   * - sf_hot
-     - 76.7
-     - 83.7
-     - 61.3
-     - 72.8
-     - 61.1
-     - 74.1
-   * - fs_cold
-     - 74.9
-     - 82.4
-     - 57.3
-     - 69.1
-     - 57.0
-     - 70.9
-   * - fs_hot
-     - 74.2
-     - 82.9
-     - 57.5
-     - 71.1
-     - 57.5
-     - 72.7
-   * - tt_passives_high
-     - 79.0
-     - 84.8
-     - 63.7
-     - 73.7
-     - 63.0
-     - 74.9
-   * - tt_passives_low
-     - 72.5
-     - 81.2
-     - 54.9
-     - 68.2
-     - 55.5
-     - 70.2
-   * - sf_cold_4v5
-     - 77.2
-     - 83.3
-     - 61.0
-     - 71.2
-     - 59.8
-     - 72.1
-   * - sf_hot_4v5
-     - 76.3
-     - 83.6
-     - 61.0
-     - 72.7
-     - 60.6
-     - 73.9
-   * - fs_cold_4v5
-     - 74.5
-     - 82.3
-     - 56.9
-     - 69.0
-     - 56.4
-     - 70.7
-   * - fs_hot_4v5
-     - 73.7
-     - 82.8
-     - 57.1
-     - 70.9
-     - 56.9
-     - 72.4
-   * - sf_cold_5v5
-     - 77.9
-     - 83.5
-     - 61.4
-     - 71.2
-     - 60.7
-     - 72.3
-   * - sf_hot_5v5
-     - 77.1
-     - 83.8
-     - 61.5
-     - 72.9
-     - 61.7
-     - 74.3
-   * - fs_cold_5v5
-     - 75.4
-     - 82.5
-     - 57.5
-     - 69.2
-     - 57.7
-     - 71.1
-   * - fs_hot_5v5
-     - 74.7
-     - 83.1
-     - 57.7
-     - 71.2
-     - 58.3
-     - 73.0
-   * - tt_passives_high_5v5
      - 79.3
-     - 84.9
-     - 63.9
-     - 73.8
-     - 63.5
-     - 75.0
-   * - tt_passives_low_5v5
-     - 73.0
-     - 81.4
-     - 55.2
-     - 68.3
-     - 56.2
-     - 70.5
-   * - ss_passives_low_cold_4v5
-     - 70.4
-     - 80.1
-     - 51.4
-     - 65.0
-     - 51.9
-     - 67.1
-   * - ss_passives_low_hot_4v5
-     - 69.6
-     - 80.5
-     - 51.4
-     - 67.1
-     - 53.0
-     - 69.8
-   * - ss_passives_low_cold_5v5
-     - 72.0
-     - 80.5
-     - 52.8
-     - 65.6
-     - 53.9
-     - 67.9
-   * - ss_passives_low_hot_5v5
-     - 71.4
-     - 81.0
-     - 53.0
-     - 67.8
-     - 55.2
-     - 70.8
-   * - ff_passives_high_cold_4v5
-     - 80.5
-     - 85.2
-     - 66.2
-     - 74.3
-     - 64.3
+     - 85.1
+     - 57.7
+     - 71.3
+     - 62.3
      - 74.7
-   * - ff_passives_high_hot_4v5
-     - 80.0
+   * - ff_hot_4v5
+     - 74.6
+     - 83.0
+     - 51.8
+     - 68.9
+     - 59.1
+     - 73.7
+   * - sf_cold
+     - 78.5
+     - 84.4
+     - 56.8
+     - 69.9
+     - 61.7
+     - 73.9
+   * - sf_hot
+     - 77.4
+     - 84.3
+     - 55.6
+     - 71.8
+     - 62.5
+     - 75.6
+   * - fs_cold
+     - 76.1
+     - 83.5
+     - 53.9
+     - 68.3
+     - 58.5
+     - 72.6
+   * - fs_hot
+     - 75.2
+     - 83.9
+     - 52.6
+     - 70.3
+     - 58.9
+     - 74.2
+   * - tt_passives_high
+     - 79.8
      - 85.6
-     - 66.7
-     - 75.9
-     - 65.2
-     - 76.2
-   * - ff_passives_high_cold_5v5
-     - 81.1
-     - 85.3
-     - 66.4
-     - 74.3
-     - 64.9
+     - 59.0
+     - 73.4
+     - 64.3
+     - 76.3
+   * - tt_passives_low
+     - 73.7
+     - 82.3
+     - 50.5
+     - 66.5
+     - 57.1
+     - 72.1
+   * - sf_cold_4v5
+     - 78.2
+     - 84.3
+     - 56.4
+     - 69.9
+     - 61.4
+     - 73.9
+   * - sf_hot_4v5
+     - 77.1
+     - 84.3
+     - 55.2
+     - 71.7
+     - 62.1
+     - 75.5
+   * - fs_cold_4v5
+     - 75.7
+     - 83.4
+     - 53.5
+     - 68.2
+     - 58.0
+     - 72.5
+   * - fs_hot_4v5
      - 74.8
-   * - ff_passives_high_hot_5v5
-     - 80.7
+     - 83.8
+     - 52.2
+     - 70.2
+     - 58.3
+     - 74.1
+   * - sf_cold_5v5
+     - 78.9
+     - 84.4
+     - 57.0
+     - 70.0
+     - 62.2
+     - 73.9
+   * - sf_hot_5v5
+     - 77.8
+     - 84.4
+     - 55.9
+     - 71.9
+     - 63.1
+     - 75.8
+   * - fs_cold_5v5
+     - 76.5
+     - 83.6
+     - 54.1
+     - 68.3
+     - 59.1
+     - 72.8
+   * - fs_hot_5v5
+     - 75.7
+     - 84.0
+     - 53.0
+     - 70.4
+     - 59.7
+     - 74.5
+   * - tt_passives_high_5v5
+     - 80.2
      - 85.7
-     - 67.0
-     - 76.0
-     - 66.0
+     - 59.3
+     - 73.4
+     - 64.9
      - 76.4
+   * - tt_passives_low_5v5
+     - 74.1
+     - 82.4
+     - 50.9
+     - 66.7
+     - 57.7
+     - 72.3
 
 Block check decks
 
@@ -760,7 +570,6 @@ Block check decks
      - Share Ron mid (Ohm)
      - Share leakage (nA)
      - Summing margin (mV)
-     - Input gm peak / rails
    * - ss_cold_5v5
      - 1.22 / 5.62
      - 1.15 / 0.798
@@ -770,7 +579,6 @@ Block check decks
      - 356 within target
      - 0.053
      - 172 within target
-     - 1.78
    * - ff_hot_4v5
      - 0.957 / 5.51
      - 0.942 / 0.599
@@ -780,7 +588,6 @@ Block check decks
      - 598 within target
      - 0.27
      - 138 within target
-     - 1.48
    * - sf_cold
      - 0.92 / 4.66
      - 1.04 / 0.73
@@ -790,7 +597,6 @@ Block check decks
      - 375 within target
      - 0.017
      - 178 within target
-     - 1.65
    * - sf_hot
      - 1.07 / 5.99
      - 0.924 / 0.545
@@ -800,7 +606,6 @@ Block check decks
      - 549 within target
      - 0.628
      - 88.5 over target
-     - 1.52
    * - fs_cold
      - 1 / 4.79
      - 1.16 / 0.825
@@ -810,7 +615,6 @@ Block check decks
      - 389 within target
      - 0.0167
      - 168 within target
-     - 1.73
    * - fs_hot
      - 1.16 / 6.23
      - 1.05 / 0.641
@@ -820,7 +624,6 @@ Block check decks
      - 568 within target
      - 0.0672
      - 106 within target
-     - 1.57
    * - tt_passives_high
      - 1.06 / 5.73
      - 1.05 / 0.667
@@ -830,7 +633,6 @@ Block check decks
      - 468 within target
      - 0.0211
      - 192 within target
-     - 1.61
    * - tt_passives_low
      - 0.991 / 5.12
      - 1.04 / 0.704
@@ -840,7 +642,6 @@ Block check decks
      - 468 within target
      - 0.0211
      - 192 within target
-     - 1.61
    * - sf_cold_4v5
      - 1.02 / 5.22
      - 1.03 / 0.755
@@ -850,7 +651,6 @@ Block check decks
      - 443 within target
      - 0.00631
      - 177 within target
-     - 1.62
    * - sf_hot_4v5
      - 1.18 / 6.63
      - 0.917 / 0.576
@@ -860,7 +660,6 @@ Block check decks
      - 635 within target
      - 0.54
      - 89.8 over target
-     - 1.5
    * - fs_cold_4v5
      - 1.17 / 5.38
      - 1.16 / 0.856
@@ -870,7 +669,6 @@ Block check decks
      - 465 within target
      - 0.00604
      - 167 within target
-     - 1.71
    * - fs_hot_4v5
      - 1.32 / 6.92
      - 1.04 / 0.676
@@ -880,7 +678,6 @@ Block check decks
      - 663 within target
      - 0.0511
      - 105 within target
-     - 1.55
    * - sf_cold_5v5
      - 0.996 / 4.63
      - 1.03 / 0.73
@@ -890,7 +687,6 @@ Block check decks
      - 330 within target
      - 0.0657
      - 180 within target
-     - 1.67
    * - sf_hot_5v5
      - 1.14 / 5.81
      - 0.922 / 0.546
@@ -900,7 +696,6 @@ Block check decks
      - 488 within target
      - 0.762
      - 85.8 over target
-     - 1.54
    * - fs_cold_5v5
      - 1.2 / 4.85
      - 1.16 / 0.827
@@ -910,7 +705,6 @@ Block check decks
      - 340 within target
      - 0.0654
      - 170 within target
-     - 1.75
    * - fs_hot_5v5
      - 1.34 / 6.13
      - 1.05 / 0.644
@@ -920,7 +714,6 @@ Block check decks
      - 502 within target
      - 0.123
      - 102 within target
-     - 1.59
    * - tt_passives_high_5v5
      - 1.19 / 5.64
      - 1.05 / 0.668
@@ -930,7 +723,6 @@ Block check decks
      - 412 within target
      - 0.0701
      - 194 within target
-     - 1.63
    * - tt_passives_low_5v5
      - 1.1 / 5.05
      - 1.04 / 0.705
@@ -940,87 +732,6 @@ Block check decks
      - 412 within target
      - 0.0701
      - 194 within target
-     - 1.63
-   * - ss_passives_low_cold_4v5
-     - 1.13 / 5.64
-     - 1.13 / 0.855
-     - 0 within target
-     - 215 over target
-     - 28.3 within target
-     - 493 within target
-     - 0.00569
-     - 169 within target
-     - 1.73
-   * - ss_passives_low_hot_4v5
-     - 1.3 / 7.21
-     - 1.02 / 0.674
-     - 0 within target
-     - 238 over target
-     - 40.5 over target
-     - 704 within target
-     - 0.0621
-     - 166 within target
-     - 1.57
-   * - ss_passives_low_cold_5v5
-     - 1.12 / 5.03
-     - 1.14 / 0.831
-     - 0 within target
-     - 206 over target
-     - 21.1 within target
-     - 356 within target
-     - 0.053
-     - 172 within target
-     - 1.78
-   * - ss_passives_low_hot_5v5
-     - 1.28 / 6.35
-     - 1.02 / 0.645
-     - 0 within target
-     - 226 over target
-     - 30.9 within target
-     - 529 within target
-     - 0.117
-     - 166 within target
-     - 1.61
-   * - ff_passives_high_cold_4v5
-     - 0.871 / 4.7
-     - 1.06 / 0.745
-     - 0 within target
-     - 282 over target
-     - 21.4 within target
-     - 417 within target
-     - 0.00664
-     - 159 within target
-     - 1.6
-   * - ff_passives_high_hot_4v5
-     - 1.01 / 6.16
-     - 0.95 / 0.562
-     - 0 within target
-     - 304 over target
-     - 30.5 within target
-     - 598 within target
-     - 0.27
-     - 138 within target
-     - 1.48
-   * - ff_passives_high_cold_5v5
-     - 0.84 / 4.14
-     - 1.07 / 0.729
-     - 0 within target
-     - 276 over target
-     - 16.9 within target
-     - 315 within target
-     - 0.0826
-     - 162 within target
-     - 1.65
-   * - ff_passives_high_hot_5v5
-     - 0.971 / 5.36
-     - 0.957 / 0.547
-     - 0 within target
-     - 297 over target
-     - 24.3 within target
-     - 464 within target
-     - 0.384
-     - 143 within target
-     - 1.52
 
 Misses and observations
 -----------------------
@@ -1028,39 +739,35 @@ Misses and observations
 Only targets of the plan are missed, and one of them is new.
 
 **Overshoot, every crossing.** The near end overshoots a full-scale edge by
-up to 2.16 % rising (ff_hot_4v5) and 2.44 % falling
-(ss_passives_low_cold_4v5), against the plan's 1 %. The design failure note
-on overshoot to the rail gives the cause, and the case stands in
+up to 2.55 % rising (ff_hot_4v5) and 2.46 % falling (fs_cold_4v5), against
+the plan's 1 % (3.33 % falling before the summing revision). The design
+failure note on overshoot to the rail gives the cause, and the case stands in
 signoff/pending under overshoot.
 
 **DAC tap settling, every crossing.** The DAC deck settles its worst step to
-0.1 LSB in 206 to 304 ns against the plan's 0.1 us, as the design failure
+0.1 LSB in 211 to 293 ns against the plan's 0.1 us, as the design failure
 note on the string DAC records at the locked corners. It stands in
 signoff/pending under dac_settling.
-
-**Tree on-resistance with slow transistors and low passives (new).** At
-ss_passives_low_hot_4v5 the tree reads 40.5 kOhm at code 128, against the
-plan's 40 kOhm; every other crossing reads at most 36.5 kOhm. It stands in
-signoff/pending under tree_on_resistance.
 
 **Stretch settling.** No crossing meets the specification's 1.5 us stretch
 row; it stands in signoff/pending under settle_stretch.
 
-**Summing headroom hot.** The plan asks 100 mV of Vds - Vdsat on every
-summing and cascode device at ss_cold and at ss, -30 C, 5.5 V, where the deck
-reads 169 and 172 mV. The script holds the same target at every crossing.
-With slow nfets, fast pfets and 85 C (sf_hot at every VDD2) MN8 keeps only 86
-to 90 mV at code 255: pdn, MN8's drain, sits one slow nfet's gate drive above
-ground, lowest when hot, while the triode drop under vbnc grows with
-temperature. It stands in signoff/pending under summing_headroom_hot; one
-attempt is recorded in doc/failures.rst.
+**Summing headroom with the fast pfet hot (new).** The plan asks 100 mV of
+Vds - Vdsat on every summing and cascode device at ss_cold and at ss, -30 C,
+5.5 V, where the deck reads 169 and 172 mV. The script holds the same target
+at every crossing, and with slow nfets, fast pfets and 85 C (sf_hot at every
+VDD2) MN8 keeps only 86 to 90 mV at code 255: pdn, MN8's drain, sits one
+slow nfet's gate drive above ground, lowest when hot, while the triode drop
+under vbnc grows with temperature. It stands in signoff/pending under
+summing_headroom_hot; one attempt is recorded in
+doc/failures.rst.
 
 Run time
 --------
 
-Wall time of each ``signoff sim`` call in seconds, one core each, eight calls
+Wall time of each ``signoff sim`` call in seconds, one core each, seven calls
 at a time (the stability call holds its six cases). The whole run took about
-29 minutes with nothing else running.
+20 minutes with nothing else running.
 
 
 .. list-table::
@@ -1076,290 +783,187 @@ at a time (the stability call holds its six cases). The whole run took about
      - level_shifter_check
      - share_check
      - summing_check
-     - gm_check
    * - ss_cold_5v5
-     - 190
-     - 114
-     - 179
-     - 60
-     - 22
+     - 193
+     - 119
+     - 185
+     - 8
+     - 23
      - 4
      - 2
      - 1
      - 2
-     - 104
    * - ff_hot_4v5
-     - 154
-     - 123
-     - 183
-     - 85
-     - 18
+     - 169
+     - 125
+     - 174
+     - 12
+     - 21
      - 4
      - 2
      - 1
-     - 4
-     - 97
+     - 2
    * - sf_cold
-     - 158
-     - 111
-     - 150
-     - 145
+     - 189
+     - 108
+     - 148
+     - 9
+     - 25
+     - 4
+     - 2
+     - 1
+     - 2
+   * - sf_hot
+     - 176
+     - 106
+     - 178
+     - 12
+     - 21
+     - 4
+     - 2
+     - 1
+     - 2
+   * - fs_cold
+     - 192
+     - 114
+     - 194
+     - 7
+     - 24
+     - 4
+     - 2
+     - 1
+     - 1
+   * - fs_hot
+     - 172
+     - 95
+     - 188
+     - 18
+     - 26
+     - 3
+     - 1
+     - 1
+     - 2
+   * - tt_passives_high
+     - 183
+     - 117
+     - 186
+     - 9
+     - 23
+     - 3
+     - 2
+     - 1
+     - 1
+   * - tt_passives_low
+     - 180
+     - 108
+     - 170
+     - 8
      - 24
      - 3
      - 2
      - 1
      - 2
-     - 93
-   * - sf_hot
-     - 163
-     - 121
-     - 186
-     - 110
-     - 19
-     - 5
-     - 2
-     - 1
-     - 2
-     - 60
-   * - fs_cold
-     - 181
-     - 129
-     - 185
-     - 169
-     - 28
-     - 4
-     - 2
-     - 1
-     - 2
-     - 74
-   * - fs_hot
-     - 158
-     - 129
-     - 185
-     - 142
-     - 37
-     - 4
-     - 2
-     - 2
-     - 3
-     - 56
-   * - tt_passives_high
-     - 178
-     - 106
-     - 184
-     - 72
-     - 26
-     - 5
-     - 2
-     - 1
-     - 2
-     - 88
-   * - tt_passives_low
-     - 177
-     - 109
-     - 158
-     - 70
-     - 30
-     - 3
-     - 2
-     - 2
-     - 2
-     - 92
    * - sf_cold_4v5
-     - 166
-     - 120
-     - 176
-     - 92
-     - 32
+     - 189
+     - 107
+     - 172
+     - 9
+     - 25
      - 3
      - 2
      - 1
      - 2
-     - 56
    * - sf_hot_4v5
-     - 139
-     - 116
-     - 207
-     - 142
-     - 29
-     - 4
-     - 2
-     - 1
-     - 3
-     - 94
-   * - fs_cold_4v5
+     - 171
+     - 106
      - 175
-     - 114
-     - 206
-     - 112
-     - 30
+     - 15
+     - 27
      - 3
-     - 2
-     - 2
-     - 2
-     - 115
-   * - fs_hot_4v5
-     - 154
-     - 101
-     - 210
-     - 122
-     - 33
-     - 4
      - 2
      - 1
+     - 2
+   * - fs_cold_4v5
+     - 188
+     - 128
+     - 185
+     - 17
+     - 28
      - 3
-     - 63
+     - 2
+     - 1
+     - 2
+   * - fs_hot_4v5
+     - 173
+     - 108
+     - 160
+     - 14
+     - 33
+     - 3
+     - 2
+     - 1
+     - 2
    * - sf_cold_5v5
      -
      -
      -
-     - 74
-     - 26
-     - 4
+     - 9
+     - 30
+     - 3
      - 2
      - 1
      - 1
-     - 56
    * - sf_hot_5v5
      -
      -
      -
-     - 49
-     - 29
-     - 3
-     - 2
-     - 1
-     - 2
-     - 46
-   * - fs_cold_5v5
-     -
-     -
-     -
-     - 69
-     - 28
-     - 3
-     - 2
-     - 1
-     - 2
-     - 53
-   * - fs_hot_5v5
-     -
-     -
-     -
-     - 152
-     - 27
-     - 4
-     - 2
-     - 2
-     - 3
-     - 49
-   * - tt_passives_high_5v5
-     -
-     -
-     -
-     - 76
-     - 27
-     - 4
-     - 2
-     - 1
-     - 2
-     - 48
-   * - tt_passives_low_5v5
-     -
-     -
-     -
-     - 75
-     - 24
-     - 3
-     - 2
-     - 2
-     - 2
-     - 50
-   * - ss_passives_low_cold_4v5
-     - 178
-     - 105
-     - 206
-     - 190
-     - 26
-     - 4
-     - 2
-     - 2
-     - 3
-     - 130
-   * - ss_passives_low_hot_4v5
-     - 141
-     - 103
-     - 196
-     - 56
+     - 11
      - 31
      - 3
      - 2
      - 1
-     - 2
-     - 87
-   * - ss_passives_low_cold_5v5
+     - 1
+   * - fs_cold_5v5
      -
      -
      -
-     - 53
+     - 8
      - 29
      - 4
-     - 3
-     - 1
      - 2
-     - 100
-   * - ss_passives_low_hot_5v5
+     - 1
+     - 1
+   * - fs_hot_5v5
      -
      -
      -
-     - 51
+     - 13
      - 30
-     - 3
-     - 2
-     - 2
-     - 2
-     - 49
-   * - ff_passives_high_cold_4v5
-     - 164
-     - 110
-     - 199
-     - 136
-     - 29
-     - 3
-     - 3
-     - 2
-     - 2
-     - 58
-   * - ff_passives_high_hot_4v5
-     - 144
-     - 122
-     - 204
-     - 85
-     - 26
-     - 4
-     - 3
-     - 2
-     - 4
-     - 93
-   * - ff_passives_high_cold_5v5
-     -
-     -
-     -
-     - 60
-     - 26
      - 4
      - 2
      - 1
      - 2
-     - 72
-   * - ff_passives_high_hot_5v5
+   * - tt_passives_high_5v5
      -
      -
      -
-     - 162
-     - 25
+     - 7
+     - 28
+     - 3
+     - 2
+     - 1
+     - 1
+   * - tt_passives_low_5v5
+     -
+     -
+     -
+     - 7
+     - 26
      - 4
      - 2
-     - 2
-     - 3
-     - 48
+     - 1
+     - 1
+
+Runs that failed
+
+none

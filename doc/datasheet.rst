@@ -318,23 +318,23 @@ Curves
 The plots are made by ``make datasheet-plots``, which runs each bench again
 with ``signoff sim`` into ``build/datasheet`` and draws them with
 ``tools/datasheet_plots.py``. Each one names its bench, corner and run. The
-figures in the captions come from those runs, made on this landing's design
-after its CI run.
+figures in the captions come from those runs, made on this landing's
+design before its CI run.
 
 .. figure:: plots/settle.png
 
    Full-scale edges at the far end, from a code edge and from a release after
    sharing, at tt and ss_hot (settle bench, buffer extracted). The dot marks
    entry into the 0.1 % band. The slowest edge drawn is the release onto code
-   255 at ss_hot, 1.80 us; the bench's release after 41.4 us of isolation,
-   not drawn, takes 1.82 us.
+   255 at ss_hot, 1.79 us; the bench's release after 41.4 us of isolation,
+   not drawn, takes 1.81 us.
 
 .. figure:: plots/stability.png
 
    Loop gain and phase of the buffer at code 128, tt, with the line and with
    10 pF lumped at the pad (stability bench, buffer extracted, inp driven by
    the string and tree at the code as in kimo_channel). The phase margin is
-   59.5 deg with the line and 71.2 deg with 10 pF.
+   50.5 deg with the line and 65.3 deg with 10 pF.
 
 .. figure:: plots/linearity.png
 
@@ -347,9 +347,9 @@ after its CI run.
    The line sequence at tt (line bench, buffer extracted). The upper panel shows
    code, iso and cs at the channel's 1.8 V inputs, the lower one the near and
    far end of the column and the neighbour's pad. The far-end error 2.5 us after
-   release is 0.005 LSB.
+   release is 0.010 LSB.
 
 .. figure:: layout.png
 
-   The drawn buffer core, 8132 um2 in the kimo_buffer sign-off of this
+   The drawn buffer core, 8193 um2 in the kimo_buffer sign-off of this
    landing (layout/kimo_buffer.py).

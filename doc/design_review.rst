@@ -557,5 +557,5 @@ Review of the plan: isolation, the pair and the drawn DAC
    * - 23
      - Slow transistors, low passives, DAC at inp: 42.3 deg.
      - breaks a row
-     - NMOS-tail gm equaliser (MPDS, MNDV, MNDB); stability bench fed from the DAC.
-     - make crossings, commit 76c1a950fcbf, extracted: 51.4 deg worst.
+     - Stability bench fed from the DAC; three gm-equaliser attempts dropped (:doc:`failures`).
+     - Pending as phase_margin_crossings: 42.3 deg extracted, make crossings.

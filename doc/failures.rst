@@ -518,50 +518,53 @@ Miller capacitors while slow transistors keep that pole low.
 The stability bench now drives the buffer as kimo_channel does, with the DAC
 at the code, and breaks the loop at inn by voltage and current injection. The
 crossings run holds the phase-margin row at ss with low passives and ff with
-high ones, at both temperatures and both VDD2 ends. Schematic sensitivities
-at the worst crossing (scratch runs): 10 % more top Miller capacitance, twice
-the bottom one, 20 % more driver current or 20 % less tail current each buy
-about 3 degrees, but the first two slow the settle bench at ss_hot by 8 and
-28 %, the third takes the quiescent current to 30.3 uA at tt (extracted), and
-the fourth slows settling by 10 %.
+high ones, at both temperatures and both VDD2 ends.
 
-The fix keeps the pairs' summed gm near its rail value. Three cuts were run:
+Three attempts kept the pairs' summed gm near its rail value with an input gm
+equaliser, and all three were dropped:
 
 1. Two diverters, each limited to 1 uA and gated a Vgs from a rail (MNDV
    from vbp feeding the NMOS tail, MPDV from vbn passing PMOS tail current to
-   a sink): the summed gm peaked at 1.3 to 1.6 times its rail value, the
-   worst phase margin was 52.1 degrees over the corners and the new
-   crossings, but the falling edge lost 12 % of its slew at ss_hot (4.24
-   against 4.83 V/us, settle bench, extracted), because through a fall the
-   NMOS diverter replaced the NMOS pair's steering current, which moves the
-   top driver gate. Removing its source in a scratch copy of the extracted
+   a sink): the summed gm peaked at 1.3 to 1.6 times its rail value, but the
+   falling edge lost 12 % of its slew at ss_hot (4.24 against 4.83 V/us,
+   settle bench, extracted, scratch run), because through a fall the NMOS
+   diverter replaced the NMOS pair's steering current, which moves the top
+   driver gate. Removing its source in a scratch copy of the extracted
    netlist gave 4.82 V/us back.
 2. The same with MNDB and MPDB, tenth copies of the boost mirrors, taking
-   each diversion away while its boost runs: falling slew 5.04 V/us, settle
-   1.86 us at ss_hot, 52.1 degrees worst (make crossings on commit
-   2a620658b5b9). But the PMOS diverter took current from the bottom fold,
-   so the floating class-AB branch carried 1.6 uA at mid-scale instead of 1
-   uA, and the drivers' rest current there fell from 13.6 to 9.4 uA at tt.
-   The boosts' onsets stayed at 78 and 59 uA, so in rest currents they moved
-   from 5.8 and 4.3 to 8.4 and 6.3 (boost block deck, schematic), worsening
-   the boost_onset figure of signoff/pending by over a tenth. Dropped. The
-   first drawing also ran the diverters' bridges beside vbn and inp (6.4 fF
-   from a drain net to vbn, 3 fF to inp); they were moved apart.
+   each diversion away while its boost runs (commit 2a620658b5b9): falling
+   slew 5.04 V/us, settle 1.86 us at ss_hot, least phase margin 52.1 degrees
+   over the corners and crossings (make crossings on that commit). But the
+   PMOS diverter took current from the bottom fold, so the floating class-AB
+   branch carried 1.6 uA at mid-scale instead of 1 uA, and the drivers' rest
+   current there fell from 13.6 to 9.4 uA at tt. The boosts' onsets stayed at
+   78 and 59 uA, so in rest currents they moved from 5.8 and 4.3 to 8.4 and
+   6.3 (boost block deck, schematic), worsening the boost_onset figure of
+   signoff/pending by over a tenth. The first drawing of it also ran the
+   diverters' bridges beside vbn and inp (6.4 fF from a drain net to vbn, 3
+   fF to inp).
 3. The NMOS diverter alone, limited to 1.5 uA of the NMOS pair's 2 uA, with
-   MNDB taking it away through a falling edge. The PMOS tail stays whole, so
-   the bottom fold and the drivers' rest current are as before (13.6 uA at
-   tt, boost onsets 5.8 and 4.3 rest currents). MNDV at W = 4 um lets go only
-   as the PMOS pair fades; at W = 1 um the NMOS pair came back while the PMOS
-   pair still conducted, and code 192 kept only 47.8 degrees on the
-   schematic at ss_passives_low_hot_4v5 (54.4 degrees at W = 4 um). Kept.
+   MNDB taking it away through a falling edge and MNDV at W = 4 um, so that
+   the NMOS pair came back only as the PMOS pair faded (commit 76c1a950fcbf).
+   The drivers' rest current and the boost onsets were as before; the least
+   phase margin over the corners and crossings was 51.4 degrees (make
+   crossings on that commit) and settling 1.82 us at ss_hot. The clean-clone
+   CI run of commit f61b978db687, which carries it, failed the own row
+   tester_code0: 21.3 LSB at ss_hot against 1 LSB,
+   three of four corners outside (0.80 LSB before). Into the tester's 10 pF
+   pad the output current stays below the boosts' onset, so a falling edge
+   slews on the pairs' own tail currents, and the diverter took 1.5 uA of the
+   NMOS pair's 2 uA through most of the fall.
 
-With the third cut the least phase margin over the four corners and the
-crossings is 51.4 degrees (ss_passives_low_hot_4v5, code 128 with the line;
-make crossings on commit 76c1a950fcbf, buffer extracted). Between the row's
-codes, where the pairs hand over, code 192 keeps 44.6 degrees with the line
-at ss_passives_low_cold_4v5, as the design before the equaliser did (44.5
-degrees; scratch sweeps of the committed deck), and stands in
-signoff/pending as phase_margin_handover; the first cut's 49.3 degrees there
-shows what a PMOS diverter would buy. The settle bench reads 1.82 us at
-ss_hot (1.81 us before) and the quiescent current 26.3 uA at tt (scratch
-runs, extracted).
+The third shows the limit of the approach: the pairs run in weak inversion,
+where gm follows the tail current, so an equaliser that works on the tails
+halves the pairs' current at mid-scale, and with it the unboosted slew into a light load, of
+which the code-0 read has no margin to give. Single knobs cost rows too
+(scratch runs at ss_passives_low_hot_4v5): 20 % more driver current gave
+45.8 degrees extracted but 30.3 uA of quiescent current at tt against 30 uA;
+10 % more top Miller capacitance, twice the bottom one or 20 % less tail
+current each gave about 3 degrees on the schematic but slowed the settle
+bench at ss_hot by 8, 28 and 10 % (schematic), against the tenth that the
+stretch row's figure may lose. The buffer is therefore that of commit
+aa6cbb1, and the case stands in signoff/pending as phase_margin_crossings
+with its best figure.

@@ -9,8 +9,6 @@ charge-shared with its neighbour, and a production tester reads the isolated
 leakage through the same switches. Each input pair's tail has an auxiliary
 tail, fed by a copy of the driver current of the opposite type, which boosts
 slew only while the output stage is delivering several times its rest current.
-While the PMOS pair conducts, the NMOS pair hands 1.5 uA of its 2 uA tail
-away, so the loop's unity-gain frequency stays near its value at the rails.
 
 ```
  code[7:0], iso, cs (1.8 V)            vrefh  vrefl          ibias (bench, 1 uA)
@@ -36,7 +34,7 @@ them, and doc/failures.rst each design failure with its cause and fix.
 | kimo_level_shifter | cells/kimo_level_shifter.spice | 1.8 V input inverter, 5 V latch with set and reset, 5 V output inverters, MIM power-up preset (ports up and down) |
 | kimo_vdd_sense | cells/kimo_vdd_sense.spice | holds the iso shifter set and the cs shifter reset while VDD is below about 1 V |
 | kimo_rdac | cells/kimo_rdac.spice | 255 res_high_po units of 500 ohm, 8-level tree of 5 V transmission gates, LSB at the string |
-| kimo_buffer | cells/kimo_buffer.spice, layout/kimo_buffer.py | NMOS and PMOS input pairs with a current-limited diverter on the NMOS tail that keeps their summed gm near its rail value, current-copying auxiliary tails, folded-cascode summing with clamped fold nodes, floating class-AB control with its replica stacks, MPD1/MND1, cascoded Miller compensation in MIM, MPISW/MNISW, Miller plates held and tails cut while isolated; drawn and extracted |
+| kimo_buffer | cells/kimo_buffer.spice, layout/kimo_buffer.py | NMOS and PMOS input pairs, current-copying auxiliary tails, folded-cascode summing with clamped fold nodes, floating class-AB control with its replica stacks, MPD1/MND1, cascoded Miller compensation in MIM, MPISW/MNISW, Miller plates held and tails cut while isolated; drawn and extracted |
 | kimo_bias | cells/kimo_bias.spice | bias voltages from the 1 uA reference; class-AB reference legs, cut to a trickle while isolated |
 | kimo_share | cells/kimo_share.spice | 5 V transmission gate to the neighbour column |
 | kimo_channel | cells/kimo_channel.spice | the analog top: ten level shifters, sensor, DAC, bias, buffer and share switch |
@@ -196,10 +194,8 @@ n-well of their own, tied to their sources, in two small rings above the
 NMOS column (doc/failures.rst, static error at the range ends, gives the
 reason). Each well has its guard ring, tap strips keep every diffusion within
 the latch-up distance of a tap, and the Miller capacitors are one MIM band.
-The gm equaliser's devices sit at the ends of the tail rows, and its drain
-net crosses between the columns apart from vbp and inp. The
-kimo_buffer sign-off gives the area (8132 um2 in the run of this landing's
-drawing). Its DRC runs the kit's rule decks without the
+The kimo_buffer sign-off gives the area (8193 um2 in the run of this
+landing's drawing). Its DRC runs the kit's rule decks without the
 density and antenna rules, which signoff runs only where a cell asks for them
 (density) or not at all (antenna); neither was run on the buffer.
 
