@@ -6,8 +6,9 @@ and fast transistors with high VDD2 (tt, ss_cold, ss_hot, ff_hot). The
 crossings run takes each block's shortest bench once more to the corners that
 the specification's ranges also allow but that the locked set does not hold:
 slow and cold at the highest VDD2, fast and hot at the lowest VDD2, the skewed
-processes sf and fs at both temperature ends, and high and low passives
-against typical transistors. The run is made by hand before the corners count
+processes sf and fs at both temperature ends, high and low passives against
+typical transistors, low passives against slow transistors and high passives
+against fast ones. The run is made by hand before the corners count
 as closed, and it is not part of CI.
 
 The crossings
@@ -149,6 +150,62 @@ The crossings
      - 1.62
      - low
      - stability and the block decks
+   * - ss_passives_low_cold_4v5
+     - ss
+     - -30
+     - 4.5
+     - 1.62
+     - low
+     - all
+   * - ss_passives_low_hot_4v5
+     - ss
+     - 85
+     - 4.5
+     - 1.62
+     - low
+     - all
+   * - ss_passives_low_cold_5v5
+     - ss
+     - -30
+     - 5.5
+     - 1.62
+     - low
+     - stability and the block decks
+   * - ss_passives_low_hot_5v5
+     - ss
+     - 85
+     - 5.5
+     - 1.62
+     - low
+     - stability and the block decks
+   * - ff_passives_high_cold_4v5
+     - ff
+     - -30
+     - 4.5
+     - 1.98
+     - high
+     - all
+   * - ff_passives_high_hot_4v5
+     - ff
+     - 85
+     - 4.5
+     - 1.98
+     - high
+     - all
+   * - ff_passives_high_cold_5v5
+     - ff
+     - -30
+     - 5.5
+     - 1.98
+     - high
+     - stability and the block decks
+   * - ff_passives_high_hot_5v5
+     - ff
+     - 85
+     - 5.5
+     - 1.98
+     - high
+     - stability and the block decks
 
 
 How it is run
@@ -169,11 +226,12 @@ in CI. Only its corners are new. It lies outside ``signoff/``, so CI does not
 run it.
 
 The channel's benches are stability (phase margin at codes 0, 128 and 255,
-with the line and with 10 pF), settle (99.9 % settling of the code and release
+with the line and with 10 pF, inp driven by the string and tree at the code),
+settle (99.9 % settling of the code and release
 edges, slew and overshoot), startup (start-up time and unsafe time at
-power-up) and line (the line sequence). The five block check decks of
-``benches/blocks`` (level shifter, VDD sensor, DAC, share switch and the
-buffer's summing stage) go to
+power-up) and line (the line sequence). The six block check decks of
+``benches/blocks`` (level shifter, VDD sensor, DAC, share switch, and the
+buffer's summing stage and input gm) go to
 signoff as they are, since they set no temperature, models or cells of their
 own and take their supplies from benches/lib/supplies.sp, and signoff runs
 them with the crossing's models, passives and temperature.
@@ -229,7 +287,10 @@ loads. The tables are tools/crossings.py's own
 (build/crossings/crossings_tables.rst), copied here; the marks of the locked
 rows are signoff's.
 
-No limit of the specification is missed at any crossing. The worst figures
+No limit of the specification is missed at any crossing in this run, whose
+stability bench drove inp from an ideal source; the second run below, with
+the DAC at inp, finds the phase-margin row missed at three crossings with
+slow transistors and low passives. The worst figures
 are 1.86 us of settling (tt_passives_high, against 2.5 us), 50.5 deg of phase
 margin (tt_passives_low, code 128 with the line, against 45 deg; not flagged,
 but under the plan's 52 deg, which the plan sets at the locked corners and the
@@ -762,12 +823,765 @@ under vbnc grows with temperature. It stands in signoff/pending under
 summing_headroom_hot; one attempt is recorded in
 doc/failures.rst.
 
+Stability with the DAC at inp, and the passives against slow and fast transistors
+-----------------------------------------------------------------------------------
+
+The run above drove the buffer's inp from an ideal source in the stability
+bench, and it paired the passives' corners with typical transistors only.
+The stability bench now drives inp from the string and tree at the code, as
+kimo_channel does, and the crossings include low passives against slow
+transistors and high passives against fast ones. This second run (the same
+script, ``tools/crossings.py -j 6 --corner`` with the eight new crossings,
+then ``--bench stability,gm_check`` at every crossing) was made on a clean
+clone of commit 91f8b7e, whose buffer is that of the run above. Its tables
+follow, tools/crossings.py's own; the transient benches and the other block
+decks at the eighteen earlier crossings were not run again, and their cells
+are empty here (the run above gives them).
+
+The phase-margin row is missed at three crossings, all with slow
+transistors and low passives, at code 128 with the line: 42.3 deg at
+ss_passives_low_hot_4v5, 43.8 deg at ss_passives_low_cold_4v5 and 44.1 deg
+at ss_passives_low_hot_5v5, against 45 deg; ss_passives_low_cold_5v5 reads
+45.4 deg and tt_passives_low 46.0 deg, both flagged. Driving inp from the
+DAC costs 4 to 5 deg at every corner, and at mid-scale both input pairs
+conduct, so their summed gm is 2.13 to 2.46 times the lesser of its values at
+codes 0 and 255 (gm deck). The case stands in signoff/pending under
+phase_margin_crossings; the attempts are recorded in doc/failures.rst. At
+the eight new crossings the other benches hold their rows: settling at most
+1.90 us (ff_passives_high_hot_4v5), start-up at most 1.61 us and a line error
+of at most 0.021 LSB. The DAC tree reads 40.5 kOhm at code 128 at
+ss_passives_low_hot_4v5, against the plan's 40 kOhm (tree_on_resistance in
+signoff/pending), and the near end overshoots by up to 2.54 % falling at
+ss_passives_low_cold_4v5 (overshoot in signoff/pending).
+
+Channel benches
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Settling (us)
+     - Overshoot near end rise / fall (%)
+     - Overshoot far end rise / fall (%)
+     - Phase margin (deg)
+     - Start-up (us)
+     - Unsafe (ns)
+     - Line error (LSB)
+     - Release to drive (us)
+   * - ss_cold_5v5
+     -
+     -
+     -
+     - 53.5 (code 128, lumped 0) met
+     -
+     -
+     -
+     -
+   * - ff_hot_4v5
+     -
+     -
+     -
+     - 47.3 (code 128, lumped 0) near
+     -
+     -
+     -
+     -
+   * - sf_cold
+     -
+     -
+     -
+     - 52.5 (code 128, lumped 0) met
+     -
+     -
+     -
+     -
+   * - sf_hot
+     -
+     -
+     -
+     - 51.3 (code 128, lumped 0) met
+     -
+     -
+     -
+     -
+   * - fs_cold
+     -
+     -
+     -
+     - 49.4 (code 128, lumped 0) met
+     -
+     -
+     -
+     -
+   * - fs_hot
+     -
+     -
+     -
+     - 48.1 (code 128, lumped 0) met
+     -
+     -
+     -
+     -
+   * - tt_passives_high
+     -
+     -
+     -
+     - 54.8 (code 128, lumped 0) met
+     -
+     -
+     -
+     -
+   * - tt_passives_low
+     -
+     -
+     -
+     - 46 (code 128, lumped 0) near
+     -
+     -
+     -
+     -
+   * - sf_cold_4v5
+     -
+     -
+     -
+     - 52.1 (code 128, lumped 0) met
+     -
+     -
+     -
+     -
+   * - sf_hot_4v5
+     -
+     -
+     -
+     - 50.8 (code 128, lumped 0) met
+     -
+     -
+     -
+     -
+   * - fs_cold_4v5
+     -
+     -
+     -
+     - 49 (code 128, lumped 0) met
+     -
+     -
+     -
+     -
+   * - fs_hot_4v5
+     -
+     -
+     -
+     - 47.6 (code 128, lumped 0) near
+     -
+     -
+     -
+     -
+   * - sf_cold_5v5
+     -
+     -
+     -
+     - 52.8 (code 128, lumped 0) met
+     -
+     -
+     -
+     -
+   * - sf_hot_5v5
+     -
+     -
+     -
+     - 51.7 (code 128, lumped 0) met
+     -
+     -
+     -
+     -
+   * - fs_cold_5v5
+     -
+     -
+     -
+     - 49.8 (code 128, lumped 0) met
+     -
+     -
+     -
+     -
+   * - fs_hot_5v5
+     -
+     -
+     -
+     - 48.5 (code 128, lumped 0) met
+     -
+     -
+     -
+     -
+   * - tt_passives_high_5v5
+     -
+     -
+     -
+     - 55.1 (code 128, lumped 0) met
+     -
+     -
+     -
+     -
+   * - tt_passives_low_5v5
+     -
+     -
+     -
+     - 46.4 (code 128, lumped 0) near
+     -
+     -
+     -
+     -
+   * - ss_passives_low_cold_4v5
+     - 1.32 met
+     - 1.95 / 2.54 over target
+     - 0.336 / 1.33 over target
+     - 43.8 (code 128, lumped 0) missed
+     - 1.17 met
+     - 0 met
+     - 0.00557 met
+     - 0.00606 within target
+   * - ss_passives_low_hot_4v5
+     - 1.53 met
+     - 1.82 / 2.05 over target
+     - 0.806 / 1.38 over target
+     - 42.3 (code 128, lumped 0) missed
+     - 1.4 met
+     - 0 met
+     - 0.0144 met
+     - 0.00751 within target
+   * - ss_passives_low_cold_5v5
+     -
+     -
+     -
+     - 45.4 (code 128, lumped 0) near
+     -
+     -
+     -
+     -
+   * - ss_passives_low_hot_5v5
+     -
+     -
+     -
+     - 44.1 (code 128, lumped 0) missed
+     -
+     -
+     -
+     -
+   * - ff_passives_high_cold_4v5
+     - 1.86 met
+     - 1.66 / 1.98 over target
+     - 0.271 / 1.16 over target
+     - 57.4 (code 128, lumped 0) met
+     - 1.48 met
+     - 0 met
+     - 0.00457 met
+     - 0.0051 within target
+   * - ff_passives_high_hot_4v5
+     - 1.9 met
+     - 1.03 / 1.1 over target
+     - 0.32 / 0.576 within target
+     - 56.8 (code 128, lumped 0) met
+     - 1.61 met
+     - 0 met
+     - 0.0208 met
+     - 0.00647 within target
+   * - ff_passives_high_cold_5v5
+     -
+     -
+     -
+     - 57.9 (code 128, lumped 0) met
+     -
+     -
+     -
+     -
+   * - ff_passives_high_hot_5v5
+     -
+     -
+     -
+     - 57.5 (code 128, lumped 0) met
+     -
+     -
+     -
+     -
+
+Phase margin of every case (deg)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - code 0, lumped 0
+     - code 0, lumped 1
+     - code 128, lumped 0
+     - code 128, lumped 1
+     - code 255, lumped 0
+     - code 255, lumped 1
+   * - ss_cold_5v5
+     - 78.4
+     - 84.2
+     - 53.5
+     - 66.5
+     - 61.2
+     - 73.4
+   * - ff_hot_4v5
+     - 73.5
+     - 81.8
+     - 47.3
+     - 63.8
+     - 58.0
+     - 72.4
+   * - sf_cold
+     - 77.6
+     - 83.5
+     - 52.5
+     - 65.2
+     - 60.5
+     - 72.5
+   * - sf_hot
+     - 76.4
+     - 83.3
+     - 51.3
+     - 66.8
+     - 61.4
+     - 74.4
+   * - fs_cold
+     - 75.1
+     - 82.5
+     - 49.4
+     - 63.5
+     - 57.3
+     - 71.2
+   * - fs_hot
+     - 74.1
+     - 82.8
+     - 48.1
+     - 65.2
+     - 57.8
+     - 72.9
+   * - tt_passives_high
+     - 78.9
+     - 84.7
+     - 54.8
+     - 68.4
+     - 63.2
+     - 75.1
+   * - tt_passives_low
+     - 72.5
+     - 81.2
+     - 46.0
+     - 61.5
+     - 55.8
+     - 70.6
+   * - sf_cold_4v5
+     - 77.3
+     - 83.4
+     - 52.1
+     - 65.1
+     - 60.1
+     - 72.4
+   * - sf_hot_4v5
+     - 76.0
+     - 83.2
+     - 50.8
+     - 66.6
+     - 60.9
+     - 74.2
+   * - fs_cold_4v5
+     - 74.7
+     - 82.4
+     - 49.0
+     - 63.3
+     - 56.7
+     - 71.0
+   * - fs_hot_4v5
+     - 73.6
+     - 82.6
+     - 47.6
+     - 64.9
+     - 57.2
+     - 72.7
+   * - sf_cold_5v5
+     - 78.0
+     - 83.5
+     - 52.8
+     - 65.3
+     - 61.0
+     - 72.6
+   * - sf_hot_5v5
+     - 76.8
+     - 83.4
+     - 51.7
+     - 67.0
+     - 62.0
+     - 74.6
+   * - fs_cold_5v5
+     - 75.5
+     - 82.6
+     - 49.8
+     - 63.6
+     - 58.0
+     - 71.4
+   * - fs_hot_5v5
+     - 74.6
+     - 82.9
+     - 48.5
+     - 65.4
+     - 58.6
+     - 73.3
+   * - tt_passives_high_5v5
+     - 79.3
+     - 84.8
+     - 55.1
+     - 68.6
+     - 63.8
+     - 75.3
+   * - tt_passives_low_5v5
+     - 73.0
+     - 81.3
+     - 46.4
+     - 61.7
+     - 56.5
+     - 70.8
+   * - ss_passives_low_cold_4v5
+     - 70.6
+     - 80.2
+     - 43.8
+     - 58.4
+     - 52.2
+     - 67.4
+   * - ss_passives_low_hot_4v5
+     - 69.4
+     - 80.3
+     - 42.3
+     - 60.4
+     - 53.3
+     - 70.2
+   * - ss_passives_low_cold_5v5
+     - 72.2
+     - 80.7
+     - 45.4
+     - 59.3
+     - 54.2
+     - 68.3
+   * - ss_passives_low_hot_5v5
+     - 71.3
+     - 80.8
+     - 44.1
+     - 61.5
+     - 55.5
+     - 71.1
+   * - ff_passives_high_cold_4v5
+     - 80.6
+     - 85.2
+     - 57.4
+     - 68.8
+     - 64.6
+     - 75.0
+   * - ff_passives_high_hot_4v5
+     - 79.8
+     - 85.3
+     - 56.8
+     - 70.4
+     - 65.4
+     - 76.4
+   * - ff_passives_high_cold_5v5
+     - 81.1
+     - 85.3
+     - 57.9
+     - 68.9
+     - 65.2
+     - 75.0
+   * - ff_passives_high_hot_5v5
+     - 80.4
+     - 85.4
+     - 57.5
+     - 70.6
+     - 66.2
+     - 76.6
+
+Block check decks
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Shifter delay rise / fall (ns)
+     - Sensor trip up / down (V)
+     - Sensor unsafe (ns)
+     - DAC settling (ns)
+     - Tree Ron code 128 (kOhm)
+     - Share Ron mid (Ohm)
+     - Share leakage (nA)
+     - Summing margin (mV)
+     - Input gm peak / rails
+   * - ss_cold_5v5
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 2.46
+   * - ff_hot_4v5
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 2.13
+   * - sf_cold
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 2.38
+   * - sf_hot
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 2.17
+   * - fs_cold
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 2.41
+   * - fs_hot
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 2.19
+   * - tt_passives_high
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 2.28
+   * - tt_passives_low
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 2.28
+   * - sf_cold_4v5
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 2.36
+   * - sf_hot_4v5
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 2.15
+   * - fs_cold_4v5
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 2.39
+   * - fs_hot_4v5
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 2.17
+   * - sf_cold_5v5
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 2.41
+   * - sf_hot_5v5
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 2.19
+   * - fs_cold_5v5
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 2.44
+   * - fs_hot_5v5
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 2.21
+   * - tt_passives_high_5v5
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 2.3
+   * - tt_passives_low_5v5
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 2.3
+   * - ss_passives_low_cold_4v5
+     - 1.13 / 5.64
+     - 1.13 / 0.855
+     - 0 within target
+     - 215 over target
+     - 28.3 within target
+     - 493 within target
+     - 0.00569
+     - 169 within target
+     - 2.41
+   * - ss_passives_low_hot_4v5
+     - 1.3 / 7.21
+     - 1.02 / 0.674
+     - 0 within target
+     - 238 over target
+     - 40.5 over target
+     - 704 within target
+     - 0.0621
+     - 166 within target
+     - 2.19
+   * - ss_passives_low_cold_5v5
+     - 1.12 / 5.03
+     - 1.14 / 0.831
+     - 0 within target
+     - 206 over target
+     - 21.1 within target
+     - 356 within target
+     - 0.053
+     - 172 within target
+     - 2.46
+   * - ss_passives_low_hot_5v5
+     - 1.28 / 6.35
+     - 1.02 / 0.645
+     - 0 within target
+     - 226 over target
+     - 30.9 within target
+     - 529 within target
+     - 0.117
+     - 166 within target
+     - 2.23
+   * - ff_passives_high_cold_4v5
+     - 0.871 / 4.7
+     - 1.06 / 0.745
+     - 0 within target
+     - 282 over target
+     - 21.4 within target
+     - 417 within target
+     - 0.00664
+     - 159 within target
+     - 2.33
+   * - ff_passives_high_hot_4v5
+     - 1.01 / 6.16
+     - 0.95 / 0.562
+     - 0 within target
+     - 304 over target
+     - 30.5 within target
+     - 598 within target
+     - 0.27
+     - 138 within target
+     - 2.13
+   * - ff_passives_high_cold_5v5
+     - 0.84 / 4.14
+     - 1.07 / 0.729
+     - 0 within target
+     - 276 over target
+     - 16.9 within target
+     - 315 within target
+     - 0.0826
+     - 162 within target
+     - 2.38
+   * - ff_passives_high_hot_5v5
+     - 0.971 / 5.36
+     - 0.957 / 0.547
+     - 0 within target
+     - 297 over target
+     - 24.3 within target
+     - 464 within target
+     - 0.384
+     - 143 within target
+     - 2.17
+
 Run time
 --------
 
 Wall time of each ``signoff sim`` call in seconds, one core each, seven calls
-at a time (the stability call holds its six cases). The whole run took about
-20 minutes with nothing else running.
+at a time (the stability call holds its six cases), in the first run. The
+whole run took about 20 minutes with nothing else running. The second run
+took about 19 minutes, six calls at a time, with the datasheet plots (two
+calls) running beside it.
 
 
 .. list-table::

@@ -558,4 +558,4 @@ Review of the plan: isolation, the pair and the drawn DAC
      - Slow transistors, low passives, DAC at inp: 42.3 deg.
      - breaks a row
      - Stability bench fed from the DAC; three gm-equaliser attempts dropped (:doc:`failures`).
-     - Pending as phase_margin_crossings: 42.3 deg extracted, make crossings.
+     - Pending as phase_margin_crossings: 42.3 deg extracted (doc/crossings.rst).
