@@ -20,21 +20,27 @@ kimo stability: loop gain of the channel's buffer, broken at inn, with the DAC a
 .include lib/steady_supplies.sp
 .include lib/code_inputs.sp
 .param code=128 lumped=0
+* the code's bits and ideal tap
+.param bit0={floor(code / 1) - 2 * floor(code / 2)} bit1={floor(code / 2) - 2 * floor(code / 4)}
+.param bit2={floor(code / 4) - 2 * floor(code / 8)} bit3={floor(code / 8) - 2 * floor(code / 16)}
+.param bit4={floor(code / 16) - 2 * floor(code / 32)} bit5={floor(code / 32) - 2 * floor(code / 64)}
+.param bit6={floor(code / 64) - 2 * floor(code / 128)} bit7={floor(code / 128) - 2 * floor(code / 256)}
+.param tap_v={0.2 + code * (vdd2 - 0.4) / 255}
 
 * code bits, iso and cs low
-Vk0 k0 0 {floor(code / 1) - 2 * floor(code / 2)}
-Vk1 k1 0 {floor(code / 2) - 2 * floor(code / 4)}
-Vk2 k2 0 {floor(code / 4) - 2 * floor(code / 8)}
-Vk3 k3 0 {floor(code / 8) - 2 * floor(code / 16)}
-Vk4 k4 0 {floor(code / 16) - 2 * floor(code / 32)}
-Vk5 k5 0 {floor(code / 32) - 2 * floor(code / 64)}
-Vk6 k6 0 {floor(code / 64) - 2 * floor(code / 128)}
-Vk7 k7 0 {floor(code / 128) - 2 * floor(code / 256)}
+Vk0 k0 0 {bit0}
+Vk1 k1 0 {bit1}
+Vk2 k2 0 {bit2}
+Vk3 k3 0 {bit3}
+Vk4 k4 0 {bit4}
+Vk5 k5 0 {bit5}
+Vk6 k6 0 {bit6}
+Vk7 k7 0 {bit7}
 Vkiso kiso 0 0
 Vkcs kcs 0 0
 
 * the code's ideal tap and one LSB, for the tap check
-Vtap_ideal tap_ideal 0 {0.2 + code * (vdd2 - 0.4) / 255}
+Vtap_ideal tap_ideal 0 {tap_v}
 Vlsb lsb 0 {(vdd2 - 0.4) / 255}
 
 xchannel code0 code1 code2 code3 code4 code5 code6 code7 iso cs out nbr vrefh vrefl ibias vdd vdd2 0 inn kimo_channel_open
@@ -55,17 +61,17 @@ Clumped out 0 {lumped * 10p + 1f}
 * the driver gates near their rest, each shifter latch in its code's state and
 * the supply sensor's output low. From zero, ngspice's gmin and source
 * stepping find no operating point for some extracted netlists.
-.nodeset v(out)={0.2 + code * (vdd2 - 0.4) / 255} v(inn)={0.2 + code * (vdd2 - 0.4) / 255}
-.nodeset v(xchannel.tap)={0.2 + code * (vdd2 - 0.4) / 255} v(xchannel.vdd_low)=0
+.nodeset v(out)={tap_v} v(inn)={tap_v}
+.nodeset v(xchannel.tap)={tap_v} v(xchannel.vdd_low)=0
 .nodeset v(xchannel.xbuf.pup)={vdd2 - 1.05} v(xchannel.xbuf.pdn)=0.85
-.nodeset v(xchannel.xls0.lat)={vdd2 * (floor(code / 1) - 2 * floor(code / 2))} v(xchannel.xls0.lat_b)={vdd2 * (1 - (floor(code / 1) - 2 * floor(code / 2)))}
-.nodeset v(xchannel.xls1.lat)={vdd2 * (floor(code / 2) - 2 * floor(code / 4))} v(xchannel.xls1.lat_b)={vdd2 * (1 - (floor(code / 2) - 2 * floor(code / 4)))}
-.nodeset v(xchannel.xls2.lat)={vdd2 * (floor(code / 4) - 2 * floor(code / 8))} v(xchannel.xls2.lat_b)={vdd2 * (1 - (floor(code / 4) - 2 * floor(code / 8)))}
-.nodeset v(xchannel.xls3.lat)={vdd2 * (floor(code / 8) - 2 * floor(code / 16))} v(xchannel.xls3.lat_b)={vdd2 * (1 - (floor(code / 8) - 2 * floor(code / 16)))}
-.nodeset v(xchannel.xls4.lat)={vdd2 * (floor(code / 16) - 2 * floor(code / 32))} v(xchannel.xls4.lat_b)={vdd2 * (1 - (floor(code / 16) - 2 * floor(code / 32)))}
-.nodeset v(xchannel.xls5.lat)={vdd2 * (floor(code / 32) - 2 * floor(code / 64))} v(xchannel.xls5.lat_b)={vdd2 * (1 - (floor(code / 32) - 2 * floor(code / 64)))}
-.nodeset v(xchannel.xls6.lat)={vdd2 * (floor(code / 64) - 2 * floor(code / 128))} v(xchannel.xls6.lat_b)={vdd2 * (1 - (floor(code / 64) - 2 * floor(code / 128)))}
-.nodeset v(xchannel.xls7.lat)={vdd2 * (floor(code / 128) - 2 * floor(code / 256))} v(xchannel.xls7.lat_b)={vdd2 * (1 - (floor(code / 128) - 2 * floor(code / 256)))}
+.nodeset v(xchannel.xls0.lat)={vdd2 * bit0} v(xchannel.xls0.lat_b)={vdd2 * (1 - bit0)}
+.nodeset v(xchannel.xls1.lat)={vdd2 * bit1} v(xchannel.xls1.lat_b)={vdd2 * (1 - bit1)}
+.nodeset v(xchannel.xls2.lat)={vdd2 * bit2} v(xchannel.xls2.lat_b)={vdd2 * (1 - bit2)}
+.nodeset v(xchannel.xls3.lat)={vdd2 * bit3} v(xchannel.xls3.lat_b)={vdd2 * (1 - bit3)}
+.nodeset v(xchannel.xls4.lat)={vdd2 * bit4} v(xchannel.xls4.lat_b)={vdd2 * (1 - bit4)}
+.nodeset v(xchannel.xls5.lat)={vdd2 * bit5} v(xchannel.xls5.lat_b)={vdd2 * (1 - bit5)}
+.nodeset v(xchannel.xls6.lat)={vdd2 * bit6} v(xchannel.xls6.lat_b)={vdd2 * (1 - bit6)}
+.nodeset v(xchannel.xls7.lat)={vdd2 * bit7} v(xchannel.xls7.lat_b)={vdd2 * (1 - bit7)}
 .nodeset v(xchannel.xls_iso.lat)=0 v(xchannel.xls_iso.lat_b)={vdd2} v(xchannel.xls_cs.lat)=0 v(xchannel.xls_cs.lat_b)={vdd2}
 .option itl1=1000 rshunt=1e12
 

@@ -1,7 +1,7 @@
 * kimo_channel with its buffer's loop open
 * The netlist of kimo_channel, line for line, except that the buffer's
 * inverting input is the port inn, so that a stability bench can break the
-* loop there with the DAC at the tap as in the channel (tests/test_benches.py
+* loop there with the DAC at the tap as in the channel (tests/test_stability_bench.py
 * holds the two netlists equal).
 
 .subckt kimo_channel_open code0 code1 code2 code3 code4 code5 code6 code7 iso cs out nbr vrefh vrefl ibias vdd vdd2 vss inn
