@@ -22,8 +22,9 @@ Vclk_window1 clk clk_ramp pulse(0 {vdd_logic} 50n 0.2n 0.2n 49.8n 100n 135)
 Vclk_ramp clk_ramp clk_window2 pulse(0 {vdd_logic} 13.55u 0.2n 0.2n {ramp_period / 2 - 0.2n} {ramp_period} 256)
 Vclk_window2 clk_window2 0 pulse(0 {vdd_logic} {window2 + 100n} 0.2n 0.2n 49.8n 100n 131)
 
-* neighbour held at the rail opposite the force, the worst case for the
-* open share switch
+* neighbour through 1 kohm: at the rail opposite the force in the first
+* window, the full rail across the open share switch, and at the force's own
+* level in the second, with no voltage across the switch
 Vnbr nbr_src 0 pwl(0 {vdd2} 7.05u {vdd2} 7.0502u 0 {window2 + 6.4u} 0 {window2 + 6.4002u} {vdd2})
 Rnbr nbr_src nbr 1k
 

@@ -17,7 +17,8 @@ kimo tester code 0: tap 0 read at the pad with the test clock stopped after the 
 * and the channel drives tap 0 onto the pad for the rest of the run.
 Vclk clk 0 pulse(0 {vdd_logic} 50n 0.2n 0.2n 49.8n 100n 135)
 
-* neighbour at the rail opposite the force, as in the leakage bench
+* neighbour at the rail opposite the force, as in the leakage bench's first
+* window
 Vnbr nbr_src 0 pwl(0 {vdd2} 7.05u {vdd2} 7.0502u 0)
 Rnbr nbr_src nbr 1k
 

@@ -71,7 +71,7 @@ code, iso and cs pins.
    * - cs
      - in
      - 1.8 V
-     - high closes the share switch to nbr
+     - high closes the share switch to nbr, whatever iso is (kimo_sequencer passes cs_in only while iso_in is high)
    * - out
      - out
      - 0.2 V to VDD2 - 0.2 V
@@ -265,7 +265,12 @@ and the far end is within 1 LSB 2.5 us after the release.
 In test mode the sequencer holds code 0 and opens a window of 128 clocks with
 iso high and cs low. The tester forces the pad to 0 V through 1 kOhm for the
 first 64 clocks and to VDD2 for the rest, and averages the force current while
-strobe is high (clocks 52 to 59 and 116 to 123). At the end of the window iso
+strobe is high (clocks 52 to 59 and 116 to 123). In the tester bench the
+neighbour column sits at the rail opposite the force in the first window and
+at the force's own level in the second. With it opposite in both windows, a
+scratch run of the bench on the circuit of d6edc58 (buffer extracted) read
+1.54 nA at ff_hot in the second window's last strobe (code 255, forced to
+VDD2), against 20 nA. At the end of the window iso
 falls with code 0 held for one clock, then the codes 1 to 255 follow at one a
 clock, and a second window opens at code 255. The tester may stop the clock on
 any code to measure it.
@@ -287,12 +292,31 @@ its own slow and fast corners.
 
 .. include:: datasheet_results.rst
 
+The power-up row holds for the startup bench's sequence: VDD2 ramps over
+10 us, then VDD over 5 us, and the timing controller holds iso high until VDD
+is up, so the buffer leaves isolation with its bias settled. The specification
+sets no supply order. With both supplies ramped together over 1 us and iso low
+throughout, the far end took 3.00, 3.48, 3.28 and 2.18 us from both supplies
+above 90% to hold within 1 LSB of code 128 at tt, ss_cold, ss_hot and ff_hot,
+and with iso held high until 1.1 us after the ramps, 3.42 and 3.79 us at tt
+and ss_cold (a scratch run of the startup bench with those ramps, on the
+circuit of d6edc58, buffer extracted). Both stay within the 10 us row. VDD
+before VDD2 was not run.
+
 The three model rows come from the model bench, which fits the Verilog-A
 channel (model/kimo_channel.va) at each corner from block runs of the same
 corner and compares it with the transistors on the settle stimulus
-(doc/model.rst). The tester_code0 row reads the pad in the code-0 slot after
-the first test window, with the clock stopped, iso low and a 10 pF pad load,
-3 to 3.5 us after iso falls, in LSB of the string's own end taps. Its 1 LSB
+(doc/model.rst). The tester_code0 row averages the pad over 3 to 3.5 us
+after iso falls, in the code-0 slot after the first test window, with the
+clock stopped, iso low and a 10 pF pad load, in LSB of the string's own end
+taps. The pad is still slewing down from VDD2 when that window opens: into so
+light a load the driver current stays small, and so does the tail boost that
+it feeds. At 3.0 us the pad stood 1.36, 2.05, 2.60 and 0.04 LSB from tap 0 at
+tt, ss_cold, ss_hot and ff_hot, and it stayed within 1 LSB from 3.04, 3.10,
+3.17 and 2.64 us on (a scratch run of the tester_code0 bench with a read at
+3.0 us added, on the circuit of d6edc58, buffer extracted). A tester that
+samples the pad once must read it later than 3.2 us after iso falls; a single
+sample at 3 us fails good parts. Its 1 LSB
 bound, the bound of 8 uA on the VDD2 current while isolated and the two
 model rows on the ramp's settling and the slew are the project's own rows in
 signoff/kimo.toml; the other rows are the specification's.

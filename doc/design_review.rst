@@ -438,7 +438,8 @@ Fifth review: isolation, the boosts and the tools
 -------------------------------------------------
 
 Scratch decks with meters in the buffer's branches found cases 1 to 5; cases
-6 to 9 are in the tools, and row 23 came from a later stability run. Rows
+6 to 9 are in the tools, and row 23 came from a later stability run and row 24 from scratch runs that
+checked the documents' statements against the benches. Rows
 that say not built yet stand open; the figures of the others name their runs.
 
 .. list-table::
@@ -559,3 +560,8 @@ Review of the plan: isolation, the pair and the drawn DAC
      - breaks a row
      - Stability bench fed from the DAC; three gm-equaliser attempts dropped (:doc:`failures`).
      - Pending as phase_margin_crossings: 42.3 deg extracted (doc/crossings.rst).
+   * - 24
+     - Documents said more than the channel and benches do.
+     - low
+     - cs ungated, code-0 average, power-up sequence and tester neighbour stated.
+     - Scratch runs, d6edc58, extracted: 2.60 LSB at 3 us; 3.48 us power-up; 1.54 nA.

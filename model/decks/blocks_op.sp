@@ -35,7 +35,8 @@ xbuf255 in255 out255 out255 iso_drive iso_drive_b vbn255 vbnc255 ibias255 vbpc25
 .nodeset v(xbuf255.pup)={vdd2 - 1.05} v(xbuf255.pdn)=0.85
 
 * isolated buffer and open share switch, the pad forced to 0 V with the
-* neighbour at VDD2 and to VDD2 with the neighbour at 0 V, as in the leakage bench
+* neighbour at VDD2 and to VDD2 with the neighbour at 0 V, as in the leakage
+* bench's first window
 Viso_drive iso_on 0 {vdd2}
 Viso_drive_b iso_on_b 0 0
 Ibias_low ibias_low 0 1u

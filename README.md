@@ -56,7 +56,7 @@ tables, written to build/gmid/; doc/gmid.png is its plot at tt).
 | ibias | in | analog | 1 uA reference drawn from VDD2 through kimo_bias |
 | code0 to code7 | in | 1.8 V | pixel code from the sequencer |
 | iso | in | 1.8 V | high: driver gates at the rails, output high impedance |
-| cs | in | 1.8 V | high: column shorted to nbr (passed only while iso is high) |
+| cs | in | 1.8 V | high: closes the share switch to nbr, whatever iso is (kimo_sequencer passes cs_in only while iso_in is high) |
 | out | out | 0.2 V to VDD2 - 0.2 V | column pad, near end of the line |
 | nbr | inout | analog | neighbour column pad |
 
@@ -159,16 +159,26 @@ The Source column says what was simulated: the rows of the SPICE benches
 come from the extracted buffer (cells.spice in every run folder holds it),
 although `signoff sim` labels them "met on the schematic". The rows marked
 own are the project's, in signoff/kimo.toml: the isolated supply bound holds
-the fix of the second review's finding 2, the code-0 read is held to the line
-sequence's 1 LSB, and the two model rows hold the ramp to the settle row's 2.5
-us and the slew to what the settle budget leaves (doc/model.rst). The specification
-sets the offset row on the schematic, but once the buffer has its layout key
-`signoff run` judges every row of signoff/kimo.toml on the extracted buffer.
-The kit's mismatch is a threshold shift scaled by 1/sqrt(W L), so the
-extracted fingers carry the same sigma as the schematic's devices. Why the
-extracted figure reads lower than the schematic's has not been found yet
-(30 samples carry about 13 % of sampling error). The
-generated table's Schematic column gives the row on the schematic (`make
+the fix of the second review's finding 2, the code-0 read (the pad's average
+over 3 to 3.5 us after iso falls) is held to the line sequence's 1 LSB, and
+the two model rows hold the ramp to the settle row's 2.5 us and the slew to
+what the settle budget leaves (doc/model.rst). The pad itself is still more
+than 1 LSB from tap 0 at 3 us at tt, ss_cold and ss_hot, so a tester that
+samples it once must read it later (a scratch run of the tester_code0 bench
+on the circuit of d6edc58, buffer extracted; datasheet, Results).
+
+The power-up row holds for the startup bench's sequence: VDD2 first, then
+VDD, with iso held high until VDD is up. With both supplies ramped together
+over 1 us and iso low, the far end took up to 3.48 us (ss_cold, a scratch run
+of the startup bench on the circuit of d6edc58, buffer extracted), still within the 10 us row.
+
+The specification sets the offset row on the schematic, but once the buffer
+has its layout key `signoff run` judges every row of signoff/kimo.toml on the
+extracted buffer. The kit's mismatch is a threshold shift scaled by
+1/sqrt(W L), so the extracted fingers carry the same sigma as the schematic's
+devices. Why the extracted figure reads lower than the schematic's has not
+been found yet (30 samples carry about 13 % of sampling error). The generated
+table's Schematic column gives the row on the schematic (`make
 offset-schematic`), which stands in for it in signoff/pending.
 
 The crossings of the specification's ranges (skewed processes, both supply
