@@ -438,9 +438,10 @@ Fifth review: isolation, the boosts and the tools
 -------------------------------------------------
 
 Scratch decks with meters in the buffer's branches found cases 1 to 5; cases
-6 to 9 are in the tools, and row 23 came from a later stability run and row 24 from scratch runs that
-checked the documents' statements against the benches. Rows
-that say not built yet stand open; the figures of the others name their runs.
+6 to 9 are in the tools, row 23 came from a later stability run and row 24
+from scratch runs that checked the documents' statements against the benches.
+Rows that say not built yet stand open; the figures of the others name their
+runs.
 
 .. list-table::
    :header-rows: 1

@@ -87,8 +87,8 @@ blocks are schematic. Nothing is read from another bench.
      - fitted to the far end of ``blocks_step.sp``'s two release edges
 
 The leakage runs set the neighbour at the rail opposite the force, as the
-tester bench does in its first window, so the share switch adds its worst leakage to the
-buffer's. The current out of the pad at 0 V comes from VDD2 and sets
+tester bench does in its first window, so the share switch adds its worst
+leakage to the buffer's. The current out of the pad at 0 V comes from VDD2 and sets
 ``leak_to_vdd2``, and the current into the pad at VDD2 goes to ground and sets
 ``leak_to_vss``, each divided by VDD2. Both currents are positive in a working
 channel. A reading of zero or less stops the bench, because it means a wrong
