@@ -20,12 +20,12 @@ kimo stability: loop gain of the channel's buffer, broken at inn, with the DAC a
 .include lib/steady_supplies.sp
 .include lib/code_inputs.sp
 .param code=128 lumped=0
-* the code's bits and ideal tap
+* the code's bits, one LSB and the ideal tap
 .param bit0={floor(code / 1) - 2 * floor(code / 2)} bit1={floor(code / 2) - 2 * floor(code / 4)}
 .param bit2={floor(code / 4) - 2 * floor(code / 8)} bit3={floor(code / 8) - 2 * floor(code / 16)}
 .param bit4={floor(code / 16) - 2 * floor(code / 32)} bit5={floor(code / 32) - 2 * floor(code / 64)}
 .param bit6={floor(code / 64) - 2 * floor(code / 128)} bit7={floor(code / 128) - 2 * floor(code / 256)}
-.param tap_v={0.2 + code * (vdd2 - 0.4) / 255}
+.param lsb_v={(vdd2 - 0.4) / 255} tap_v={0.2 + code * lsb_v}
 
 * code bits, iso and cs low
 Vk0 k0 0 {bit0}
@@ -41,7 +41,7 @@ Vkcs kcs 0 0
 
 * the code's ideal tap and one LSB, for the tap check
 Vtap_ideal tap_ideal 0 {tap_v}
-Vlsb lsb 0 {(vdd2 - 0.4) / 255}
+Vlsb lsb 0 {lsb_v}
 
 xchannel code0 code1 code2 code3 code4 code5 code6 code7 iso cs out nbr vrefh vrefl ibias vdd vdd2 0 inn kimo_channel_open
 xneighbour nbr nfar panel_line
